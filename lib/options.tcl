@@ -1,0 +1,83 @@
+# OPTION PARSING
+
+namespace eval monocap {
+
+    # spec is a list of {option kind low high}. kind is "int" (low..high),
+    # or "choice" with the allowed words in low and high unused.
+    proc parse_options {command spec words} {
+        if {[llength $words] < 1} {
+            error "$command: missing NAME, the cell to build"
+        }
+        set name [lindex $words 0]
+        check_cell_name $command $name
+
+        set allowed {}
+        foreach entry $spec {
+            dict set allowed [lindex $entry 0] $entry
+        }
+
+        set values [dict create name $name]
+        set rest [lrange $words 1 end]
+        while {[llength $rest] > 0} {
+            set option [lindex $rest 0]
+            if {![dict exists $allowed $option]} {
+                error "$command: unknown option '$option', allowed: [join [dict keys $allowed] {, }]"
+            }
+            if {[llength $rest] < 2} {
+                error "$command: $option needs a value ([describe_range [dict get $allowed $option]])"
+            }
+            set value [lindex $rest 1]
+            set values [dict replace $values $option [check_value $command [dict get $allowed $option] $value]]
+            set rest [lrange $rest 2 end]
+        }
+
+        foreach option [dict keys $allowed] {
+            if {![dict exists $values $option]} {
+                error "$command: $option is required ([describe_range [dict get $allowed $option]])"
+            }
+        }
+        return $values
+    }
+
+    proc describe_range {entry} {
+        lassign $entry option kind low high
+        switch -- $kind {
+            int     { return "$option takes an integer from $low to $high" }
+            choice  { return "$option takes one of: [join $low {, }]" }
+        }
+        error "describe_range: unknown kind '$kind' for $option"
+    }
+
+    proc check_value {command entry value} {
+        lassign $entry option kind low high
+        switch -- $kind {
+            int {
+                # string is integer accepts octal and hex forms, so demand plain decimal
+                if {![regexp {^-?[0-9]+$} $value]} {
+                    error "$command: $option must be an integer from $low to $high, got '$value'"
+                }
+                set number [scan $value %d]
+                if {$number < $low || $number > $high} {
+                    error "$command: $option must be an integer from $low to $high, got $number"
+                }
+                return $number
+            }
+            choice {
+                if {$value ni $low} {
+                    error "$command: $option must be one of [join $low {, }], got '$value'"
+                }
+                return $value
+            }
+        }
+        error "$command: unknown kind '$kind' for $option"
+    }
+
+    proc check_cell_name {command name} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "$command: NAME must start with a letter and hold only letters, digits and '_', got '$name'"
+        }
+        if {[file exists [file join $monocap::leaves $name.mag]]} {
+            error "$command: NAME '$name' is a leaf cell and cannot be rebuilt by a tiler"
+        }
+    }
+}

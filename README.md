@@ -1,0 +1,60 @@
+# Monocap
+
+Monocap is a Magic Tcl library of hand-drawn SKY130 leaf cells and the tilers that place them. Its first release is sc2to1, a PFM-regulated 2:1 switched-capacitor converter from 1.8 V to 0.8 V with a delay-line digital comparator, and an 8x8 6T SRAM array that runs from its output. The control follows Multi-Layer Adaptive Power Management Architecture for TSV 3DIC Applications, section III.
+
+Every leaf is one hand-drawn .mag file in leaves/ with a hand-written SPICE subcircuit beside it. Tilers in lib/ only abut leaves and wire them on the routing layers, and write each netlist from their own arguments, so a drawing fault shows up in LVS.
+
+## Commands
+
+Set up the machine and run the main job (build every layout and netlist, then the whole sign-off):
+
+    make setup signoff
+
+Run the tests:
+
+    make test
+
+Only the last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The release is cut only when that list is empty.
+
+Other targets: `make gds` builds into build/ (never committed), `make lvs` and `make pex` run those checks alone.
+
+## Using the library
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    % source monocap.tcl
+    % monocap::delay_line dl32 -stages 32 -stack 2 -tap 24
+    % monocap::mim_array cfly_demo -rows 6 -cols 6 -unit 10 -dummies 1
+
+Each command writes NAME.mag and NAME.spice in the current directory. A refused argument stops with a message that names it and its allowed range, and leaves no cell behind.
+
+| Command | Builds |
+|---|---|
+| monocap::delay_line NAME -stages N -stack S -tap T | N abutted sinv stages, ports IN OUT TAP VDD VSS, TAP at the output of stage T |
+| monocap::mim_array NAME -rows R -cols C -unit U -dummies D | R x C MiM units of U um with a ring of D dummy units, ports TOP BOT |
+
+## Tools
+
+| Tool | Version found | Use |
+|---|---|---|
+| signoff | 1.6c | the project's sign-off: DRC, LVS, extraction, benches and the lock |
+| Magic | 8.3.629 | layout, tilers, extraction |
+| netgen | 1.5.321 | LVS (through signoff) |
+| ngspice | 45 | benches |
+| KLayout | 0.30.8 | DRC (through signoff) |
+| tclsh | 8.6.16, with tcllib | tests |
+| sky130A | in $PDK_ROOT | the process |
+
+`make setup` installs the Debian packages that are used (make, tcl8.6) and stops if a tool that ships with the machine is missing.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| monocap.tcl | loads the library |
+| lib/ | tilers and helpers |
+| leaves/ | hand-drawn .mag leaves and their .spice subcircuits |
+| signoff/ | configuration, locked limits, pending list |
+| benches/ | ngspice decks |
+| tools/ | build and set-up scripts |
+| tests/ | tclsh test runner, cases/, fixtures/, faults/ |
+| doc/ | design notes and the design review |
