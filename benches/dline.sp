@@ -20,7 +20,7 @@ Chtap taphigh 0 2f
 Cltap taplow 0 2f
 
 .control
-tran 10p 1000n 0 20p
+tran 10p 700n 0 50p
 
 * RACE TIMES
 meas tran in_rise when v(in)=0.4 rise=1
@@ -36,9 +36,9 @@ let ps_per_mv_rise = (low_rise - high_rise) * 1e12 / 10
 let ps_per_mv_fall = (low_fall - high_fall) * 1e12 / 10
 
 * LEAKAGE
-* the line settles well inside the 400 ns before each window starts
+* each window opens 100 ns or more after its edge, when even the slowest allowed race is over
 meas tran iddq_high avg i(Vhigh) from=420n to=515n
-meas tran iddq_low avg i(Vhigh) from=920n to=1000n
+meas tran iddq_low avg i(Vhigh) from=620n to=700n
 let leak_ua = -iddq_high * 1e6
 print race_rise_ns race_fall_ns ps_per_mv_rise ps_per_mv_fall leak_ua
 let leak_ua = -iddq_low * 1e6

@@ -61,7 +61,7 @@ Findings
      - Pull-ups at most 0.84 um with L of 0.35 to 0.5 um, VREF energy counted in both efficiency figures, and the line leakage printed by the idle bench.
      - The project row dline_leak (at most 2.5 uA for one dl32 at every corner, bench dline), idle.iin_noload_ua at ff_hot (pending: bench idle).
    * - R10
-     - Row 4 accepts 20 mV at 3 sigma, but the row-1 benches see only the nominal offset. By the plan's study, +20 mV puts mean VOUT near 0.830 V at ff_hot and 10 uA, and -20 mV near 0.772 V at ss_cold and 100 uA. Parts could pass every row as measured and regulate outside row 1 over mismatch.
+     - Row 4 accepts 20 mV at 3 sigma, but the row-1 benches see only the nominal offset, so parts could pass every row as measured and regulate outside row 1 over mismatch. A run of the plan's power-stage study with offsets of -20, -12, 0, +12 and +20 mV (plan sizes, 15 to 30 us windows, dt 0.25 ns) put mean VOUT at 10 uA at 0.828 V for +20 mV at every corner, outside row 1. At +12 mV the worst was 0.822 V (ff_hot, 10 uA) and at -12 mV 0.785 V (ss_cold, 100 uA), both inside. The -20 mV side stayed inside (0.778 V at worst), because the light-load mean sits about 10 mV above VREF.
      - high
      - A binding project row holds the comparator threshold within 12 mV at 3 sigma over 30 samples at every corner. Light and heavy also run once with the offset at each end of that range.
      - The project row comp_threshold_row1 (pending: bench comp); the offset runs of light and heavy stand in the same pending row.
@@ -76,7 +76,7 @@ Findings
      - A project row writes and reads sram8x8 at a fixed 0.716 V over 30 fixed-seed mismatch samples at every corner, sf_cold and fs_hot included in the full configuration, with no error allowed.
      - The project row sram_low_vdd (pending: bench lowvdd).
    * - R13
-     - A sequencer cycle is 32 toggles of about 32 pC. At 10 uA plus the 2 uA internal load it lasts about 86 us and at no load about 510 us, so windows of two whole cycles need 170 us and 1 ms of the extracted converter, far beyond the time budget. A short window is no answer, because VIN supplies charge only while slices enter phase 1.
+     - A sequencer cycle is 32 toggles of about 36 pC each. The same study run at tt (dt 1 ns, 2 uA internal load) measured 96 us between phase-1 entries of slice 0 at 10 uA, 576 us at no load and 12 us at 100 uA, so windows of two whole cycles need about 200 us and 1.2 ms of the extracted converter, far beyond the time budget. A short window is no answer, because VIN supplies charge only while slices enter phase 1. In that run an alternating start gave every two-slice decision one toggle each way for as long as VOP2 stayed quiet, and a 10 us window with the stored charge removed read the same efficiency ratio as two whole cycles. A three-slice decision breaks the alternation, after which the decision that wraps from slice 15 to slice 0 moves both slices the same way.
      - high
      - Light, step and idle start from alternating slice phases, so that each two-slice decision has one toggle each way, and use windows of whole decisions corrected for stored charge. One window is checked against a full cycle outside CI.
      - The light, step and idle benches (pending: monocap:bench:light, step, idle) and the full-cycle check (pending: monocap:study:window_check). The changed window definition gets its own design review before the benches are written.

@@ -40,3 +40,72 @@ namespace eval monocap {
         file rename -force $temporary $name.spice
     }
 }
+
+# LEAF CHECKS
+
+namespace eval monocap {
+
+    # Opens a leaf and returns its outline (left bottom right top, internal
+    # units) and the box of each port. Magic makes an empty cell of a missing
+    # or unreadable file without an error, and a tiler would place it without
+    # complaint, so both are refused here.
+    proc check_leaf {command leaf ports} {
+        if {$leaf ni [cellname list allcells]} {
+            set found {}
+            foreach folder [path search] {
+                if {[file isfile [file join $folder $leaf.mag]]} {
+                    set found [file join $folder $leaf.mag]
+                    break
+                }
+            }
+            if {$found eq {}} {
+                error "$command: leaf cell $leaf not found, there is no $leaf.mag in Magic's search path"
+            }
+        }
+
+        set saved [units]
+        units internal
+        try {
+            load $leaf
+            select top cell
+            lassign [box values] left bottom right top
+            set present {}
+            for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+                lappend present [port $index name]
+            }
+            select clear
+            set missing [lmap port $ports {if {$port in $present} continue; set port}]
+
+            # an empty cell reads back with a 1 by 1 box
+            if {$right - $left <= 1 || $top - $bottom <= 1} {
+                forget_leaf $leaf
+                error "$command: leaf cell $leaf loaded empty, its $leaf.mag is damaged or not a layout"
+            }
+            if {[llength $missing] > 0} {
+                forget_leaf $leaf
+                error "$command: leaf cell $leaf lacks the ports [join $missing {, }], its $leaf.mag is damaged or not this leaf"
+            }
+
+            set outline [dict create cell $leaf left $left bottom $bottom right $right top $top]
+            foreach port $ports {
+                findlabel $port
+                dict set outline $port [box values]
+            }
+        } finally {
+            units {*}$saved
+        }
+        return $outline
+    }
+
+    # Drops a leaf that failed its checks, so that the next call reads the file again.
+    proc forget_leaf {leaf} {
+        load monocap_scratch
+        catch {cellname delete $leaf}
+        catch {cellname delete monocap_scratch}
+    }
+
+    proc paint_box {layer left bottom right top} {
+        box values ${left}i ${bottom}i ${right}i ${top}i
+        paint $layer
+    }
+}

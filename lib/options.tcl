@@ -16,7 +16,7 @@ namespace eval monocap {
             dict set allowed [lindex $entry 0] $entry
         }
 
-        set values [dict create name $name]
+        set given {}
         set rest [lrange $words 1 end]
         while {[llength $rest] > 0} {
             set option [lindex $rest 0]
@@ -26,17 +26,38 @@ namespace eval monocap {
             if {[llength $rest] < 2} {
                 error "$command: $option needs a value ([describe_range [dict get $allowed $option]])"
             }
-            set value [lindex $rest 1]
-            set values [dict replace $values $option [check_value $command [dict get $allowed $option] $value]]
+            dict set given $option [lindex $rest 1]
             set rest [lrange $rest 2 end]
         }
 
-        foreach option [dict keys $allowed] {
-            if {![dict exists $values $option]} {
-                error "$command: $option is required ([describe_range [dict get $allowed $option]])"
+        # in the order of spec, so that a bound can name an option checked before it
+        set values [dict create name $name]
+        foreach entry $spec {
+            set entry [resolve_bounds $entry $values]
+            set option [lindex $entry 0]
+            if {![dict exists $given $option]} {
+                error "$command: $option is required ([describe_range $entry])"
             }
+            dict set values $option [check_value $command $entry [dict get $given $option]]
         }
         return $values
+    }
+
+    # A bound of an int option may be an expression of earlier options,
+    # such as {-stages - 1}.
+    proc resolve_bounds {entry values} {
+        lassign $entry option kind low high
+        if {$kind ne "int"} {
+            return $entry
+        }
+        set bounds {}
+        foreach bound [list $low $high] {
+            if {![string is integer -strict $bound]} {
+                set bound [expr [string map [dict remove $values name] $bound]]
+            }
+            lappend bounds $bound
+        }
+        return [list $option $kind {*}$bounds]
     }
 
     proc describe_range {entry} {

@@ -117,6 +117,18 @@ proc harness::refuses {name script pattern} {
     return $message
 }
 
+proc harness::contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Lines of text that match pattern.
+proc harness::count {pattern text} {
+    return [llength [regexp -all -inline -line $pattern $text]]
+}
+
 proc harness::builds {name script} {
     set folder [folder $name]
     set outcome [magic $folder $script]

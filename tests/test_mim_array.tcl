@@ -1,0 +1,175 @@
+namespace eval mim_tests {}
+
+proc mim_tests::call {arguments} {
+    return "monocap::mim_array $arguments"
+}
+
+# Copies monocap and the MiM leaves into a folder of its own, then lets
+# change damage the copy's leaves. The real leaves are never touched.
+proc mim_tests::library_copy {name change} {
+    set copy [harness::folder $name]
+    file copy [file join $harness::root monocap.tcl] [file join $harness::root lib] $copy
+    file mkdir [file join $copy leaves]
+    foreach file [glob -directory [file join $harness::root leaves] mim_*] {
+        file copy $file [file join $copy leaves]
+    }
+    apply [list {leaves} $change] [file join $copy leaves]
+    return $copy
+}
+
+# harness::magic sources monocap from the harness root, so point it at the
+# copy for one refusal.
+proc mim_tests::refuses_in {copy name script pattern} {
+    set saved $harness::root
+    set harness::root $copy
+    try {
+        harness::refuses $name $script $pattern
+    } finally {
+        set harness::root $saved
+    }
+}
+
+# ROWS AND COLUMNS
+harness::case "rows 0 refused" {
+    harness::refuses rows_0 [mim_tests::call "try -rows 0 -cols 2 -unit 10 -dummies 1"] \
+        "*-rows must be an integer from 1 to 64, got 0"
+}
+harness::case "rows 65 refused" {
+    harness::refuses rows_65 [mim_tests::call "try -rows 65 -cols 2 -unit 10 -dummies 1"] \
+        "*-rows must be an integer from 1 to 64, got 65"
+}
+harness::case "cols 0 refused" {
+    harness::refuses cols_0 [mim_tests::call "try -rows 2 -cols 0 -unit 10 -dummies 1"] \
+        "*-cols must be an integer from 1 to 64, got 0"
+}
+harness::case "cols 65 refused" {
+    harness::refuses cols_65 [mim_tests::call "try -rows 2 -cols 65 -unit 10 -dummies 1"] \
+        "*-cols must be an integer from 1 to 64, got 65"
+}
+harness::case "rows 2.5 refused" {
+    harness::refuses rows_fraction [mim_tests::call "try -rows 2.5 -cols 2 -unit 10 -dummies 1"] \
+        "*-rows must be an integer from 1 to 64, got '2.5'"
+}
+harness::case "negative cols refused" {
+    harness::refuses cols_negative [mim_tests::call "try -rows 2 -cols -3 -unit 10 -dummies 1"] \
+        "*-cols must be an integer from 1 to 64, got -3"
+}
+harness::case "1 x 1 builds" {
+    set folder [harness::builds smallest [mim_tests::call "try -rows 1 -cols 1 -unit 10 -dummies 0"]]
+    set netlist [harness::contents [file join $folder try.spice]]
+    harness::assert {[harness::count {^Xunit_0_0 TOP BOT mim_unit_10$} $netlist] == 1} "no single unit in try.spice"
+    harness::assert {[file exists [file join $folder try.mag]]} "try.mag not written"
+}
+harness::case "64 rows build" {
+    set folder [harness::builds rows_64 [mim_tests::call "try -rows 64 -cols 1 -unit 10 -dummies 1"]]
+    set netlist [harness::contents [file join $folder try.spice]]
+    harness::assert {[harness::count {^Xunit_\S+ TOP BOT mim_unit_10$} $netlist] == 64} "expected 64 units"
+}
+harness::case "64 x 64 with a ring of 4 builds" {
+    set folder [harness::builds largest [mim_tests::call "try -rows 64 -cols 64 -unit 10 -dummies 4"]]
+    set netlist [harness::contents [file join $folder try.spice]]
+    harness::assert {[harness::count {^Xunit_\S+ TOP BOT mim_unit_10$} $netlist] == 4096} "expected 4096 units"
+    harness::assert {[harness::count {^Xdummy_\S+ BOT mim_dummy_10$} $netlist] == 72 * 72 - 4096} "expected 1088 dummies"
+}
+
+# DUMMIES
+harness::case "dummies -1 refused" {
+    harness::refuses dummies_negative [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies -1"] \
+        "*-dummies must be an integer from 0 to 4, got -1"
+}
+harness::case "dummies 5 refused" {
+    harness::refuses dummies_5 [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 5"] \
+        "*-dummies must be an integer from 0 to 4, got 5"
+}
+harness::case "dummies 0 builds" {
+    set folder [harness::builds dummies_0 [mim_tests::call "try -rows 2 -cols 3 -unit 10 -dummies 0"]]
+    set netlist [harness::contents [file join $folder try.spice]]
+    harness::assert {[harness::count {^Xunit_} $netlist] == 6} "expected 6 units"
+    harness::assert {[harness::count {^Xdummy_} $netlist] == 0} "expected no dummies"
+}
+harness::case "dummies 4 builds" {
+    set folder [harness::builds dummies_4 [mim_tests::call "try -rows 2 -cols 3 -unit 10 -dummies 4"]]
+    set netlist [harness::contents [file join $folder try.spice]]
+    harness::assert {[harness::count {^Xunit_} $netlist] == 6} "expected 6 units"
+    harness::assert {[harness::count {^Xdummy_} $netlist] == 10 * 11 - 6} "expected 104 dummies"
+}
+
+# UNIT AND OPTIONS
+harness::case "unit 50 refused with the drawn sizes" {
+    harness::refuses unit_50 [mim_tests::call "try -rows 2 -cols 2 -unit 50 -dummies 1"] \
+        "*-unit must be one of 10, got '50'"
+}
+harness::case "unknown option refused" {
+    harness::refuses unknown [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1 -layers 3"] \
+        "*unknown option '-layers'*"
+}
+harness::case "missing value refused" {
+    harness::refuses no_value [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies"] \
+        "*-dummies needs a value*"
+}
+harness::case "missing option refused" {
+    harness::refuses no_unit [mim_tests::call "try -rows 2 -cols 2 -dummies 1"] \
+        "*-unit is required*"
+}
+harness::case "leaf name refused" {
+    harness::refuses leaf_name [mim_tests::call "mim_unit_10 -rows 2 -cols 2 -unit 10 -dummies 1"] \
+        "*'mim_unit_10' is a leaf cell*"
+}
+
+# CFLY_DEMO
+harness::case "cfly_demo has 36 units and 28 dummies" {
+    set folder [harness::builds cfly_demo [mim_tests::call "cfly_demo -rows 6 -cols 6 -unit 10 -dummies 1"]]
+    set netlist [harness::contents [file join $folder cfly_demo.spice]]
+    set units [harness::count {^Xunit_\S+ TOP BOT mim_unit_10$} $netlist]
+    set dummies [harness::count {^Xdummy_\S+ BOT mim_dummy_10$} $netlist]
+    harness::assert {$units == 36} "netlist has $units units"
+    harness::assert {$dummies == 28} "netlist has $dummies dummies"
+    harness::assert {[harness::count {^Xunit_[1-6]_[1-6] } $netlist] == 36} "units are not inside the ring"
+    harness::assert {[harness::count {^\.subckt cfly_demo TOP BOT$} $netlist] == 1} "ports are not TOP BOT"
+    set layout [harness::contents [file join $folder cfly_demo.mag]]
+    harness::assert {[harness::count {^use mim_unit_10 } $layout] == 36} "layout places other than 36 units"
+    harness::assert {[harness::count {^use mim_dummy_10 } $layout] == 28} "layout places other than 28 dummies"
+    harness::assert {[harness::count {^rlabel metal5 .* TOP$} $layout] == 1} "no TOP label on metal5"
+    harness::assert {[harness::count {^rlabel metal3 .* BOT$} $layout] == 1} "no BOT label on metal3"
+}
+
+# DAMAGED LEAVES
+harness::case "missing leaf refused" {
+    set copy [mim_tests::library_copy missing_leaf {
+        file delete [file join $leaves mim_unit_10.mag]
+    }]
+    mim_tests::refuses_in $copy missing_leaf [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1"] \
+        "*leaf cell mim_unit_10 not found*"
+}
+harness::case "garbled leaf refused" {
+    set copy [mim_tests::library_copy garbled_leaf {
+        set channel [open [file join $leaves mim_unit_10.mag] w]
+        puts $channel "magic\ntech sky130A\n<< metal3 >>\nrect 0 0 twelve 2400"
+        close $channel
+    }]
+    mim_tests::refuses_in $copy garbled_leaf [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1"] \
+        "*leaf cell mim_unit_10 loaded empty*"
+}
+harness::case "garbled dummy refused" {
+    set copy [mim_tests::library_copy garbled_dummy {
+        set channel [open [file join $leaves mim_dummy_10.mag] w]
+        puts $channel "not a layout"
+        close $channel
+    }]
+    mim_tests::refuses_in $copy garbled_dummy [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1"] \
+        "*leaf cell mim_dummy_10 loaded empty*"
+}
+harness::case "leaf without TOP refused" {
+    set copy [mim_tests::library_copy unlabelled_leaf {
+        set path [file join $leaves mim_unit_10.mag]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        regsub {flabel metal4 [^\n]* TOP\nport 1 [^\n]*\n} $text {} text
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }]
+    mim_tests::refuses_in $copy unlabelled_leaf [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1"] \
+        "*leaf cell mim_unit_10 lacks the ports TOP*"
+}
