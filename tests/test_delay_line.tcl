@@ -10,11 +10,11 @@ proc delay_line_tests::builds {name stages tap} {
     foreach file [list $name.mag $name.spice] {
         harness::assert {[file isfile [file join $folder $file]]} "$file was not written"
     }
-    set netlist [contents [file join $folder $name.spice]]
-    set layout [contents [file join $folder $name.mag]]
-    harness::assert {[count {^X[0-9]+ \S+ \S+ VDD VSS sinv$} $netlist] == $stages} \
+    set netlist [harness::contents [file join $folder $name.spice]]
+    set layout [harness::contents [file join $folder $name.mag]]
+    harness::assert {[harness::count {^X[0-9]+ \S+ \S+ VDD VSS sinv$} $netlist] == $stages} \
         "the netlist does not hold exactly $stages sinv stages"
-    harness::assert {[count {^use sinv +X[0-9]+} $layout] == $stages} \
+    harness::assert {[harness::count {^use sinv +X[0-9]+} $layout] == $stages} \
         "the layout does not place exactly $stages sinv stages"
     harness::assert {[regexp -line "^.subckt $name IN OUT TAP VDD VSS$" $netlist]} \
         "the netlist ports are not IN OUT TAP VDD VSS"
