@@ -34,7 +34,7 @@ Findings
      - A slice draws charge from VIN only when it enters phase 1. A 10 us window at 100 uA held 8, 10 or 12 such entries and read 74.5% to 110.5%. At no load a 40 us window saw every entry or none.
      - high
      - Windows start and end when slice 0 enters phase 1, span at least two cycles and have the charge stored on C_eff removed. The count figure adds Cs times the plate voltage change over each phase-1 interval plus a per-decision overhead from a no-load run. Both efficiency figures include the VREF energy.
-     - heavy.eff_100u, heavy.eff_100u_count and heavy.eff_delta_pct (pending: bench heavy), with one phase-1 entry compared by hand against Cs times its voltage change.
+     - heavy.eff_100u, heavy.eff_100u_count and heavy.eff_delta_pct (pending: bench heavy), with one phase-1 entry compared with a hand calculation of Cs times its voltage change.
    * - R5
      - In a 2:1 cell the VIN current is about half the output current whatever the switch resistance, so efficiency is about 2 VOUT / VIN less overhead. With switches at a quarter of their width the study gave 0.77 to 0.80 V at 100 uA and 82 to 89%. Row 2 fails only below about 0.5 V.
      - medium

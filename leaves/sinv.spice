@@ -1,4 +1,4 @@
-* sinv, drawn by hand in leaves/sinv.mag
+* sinv: stacked inverter, layout in leaves/sinv.mag
 
 .subckt sinv IN OUT VDD VSS
 XN1 OUT IN nstack VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15

@@ -29,8 +29,8 @@ Each command writes NAME.mag and NAME.spice in the current directory. A refused 
 
 | Command | Builds |
 |---|---|
-| monocap::delay_line NAME -stages N -stack S -tap T | N abutted sinv stages, ports IN OUT TAP VDD VSS, TAP at the output of stage T |
-| monocap::mim_array NAME -rows R -cols C -unit U -dummies D | R x C MiM units of U um with a ring of D dummy units, ports TOP BOT |
+| monocap::delay_line NAME -stages N -stack S -tap T | N abutted sinv stages (2 to 256, stack 2), ports IN OUT TAP VDD VSS, TAP at the output of stage T (1 to N-1, since stage N drives OUT) |
+| monocap::mim_array NAME -rows R -cols C -unit U -dummies D | R x C MiM units of U um (1 to 64 each way, U = 10) with a ring of D dummy units (0 to 4), ports TOP BOT |
 
 ## Tools
 
