@@ -8,7 +8,7 @@ Every leaf is one hand-drawn .mag file in leaves/ with a hand-written SPICE subc
 
 Set up the machine and run the main job (build every layout and netlist, then the whole sign-off):
 
-    make setup signoff
+    bash tools/setup.sh && make signoff
 
 Run the tests:
 
@@ -44,7 +44,7 @@ Each command writes NAME.mag and NAME.spice in the current directory. A refused 
 | tclsh | 8.6.16, with tcllib | tests |
 | sky130A | in $PDK_ROOT | the process |
 
-`make setup` installs the Debian packages that are used (make, tcl8.6) and stops if a tool that ships with the machine is missing.
+tools/setup.sh installs the Debian packages that are used (make, tcl8.6, coreutils) and stops if a tool that ships with the machine is missing. `make setup` runs the same script once make is installed.
 
 ## Layout of the repository
 
