@@ -117,6 +117,16 @@ proc harness::refuses {name script pattern} {
     return $message
 }
 
+# Puts the path of a file of tests/cases in place of @CASE@ in script.
+proc harness::with_case {file script} {
+    variable root
+    set path [file join $root tests cases $file]
+    if {![file isfile $path]} {
+        error "no test case file $path"
+    }
+    return [string map [list @CASE@ [list $path]] $script]
+}
+
 proc harness::contents {path} {
     set channel [open $path]
     set text [read $channel]

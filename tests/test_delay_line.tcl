@@ -163,16 +163,14 @@ harness::case "missing leaf refused" {
 # A damaged sinv.mag in the case folder comes first in the search path. The
 # case removes it again before it fails, so the refusal leaves nothing.
 harness::case "garbled leaf refused" {
-    harness::refuses garbled_leaf {
-        set channel [open sinv.mag w]
-        puts $channel "this is not a layout"
-        close $channel
+    harness::refuses garbled_leaf [harness::with_case not_a_layout.mag {
+        file copy @CASE@ sinv.mag
         set failed [catch {monocap::delay_line line -stages 4 -stack 2 -tap 1} message]
         file delete sinv.mag
         if {$failed} {
             error $message
         }
-    } "*leaf cell sinv loaded empty*damaged*"
+    }] "*leaf cell sinv loaded empty*damaged*"
 }
 
 harness::case "leaf without labels refused" {
@@ -193,17 +191,15 @@ harness::case "leaf without labels refused" {
 }
 
 harness::case "damaged leaf is not kept" {
-    set folder [harness::builds recovered {
-        set channel [open sinv.mag w]
-        puts $channel "this is not a layout"
-        close $channel
+    set folder [harness::builds recovered [harness::with_case not_a_layout.mag {
+        file copy @CASE@ sinv.mag
         set failed [catch {monocap::delay_line line -stages 4 -stack 2 -tap 1}]
         file delete sinv.mag
         if {!$failed} {
             error "the damaged leaf was placed"
         }
         monocap::delay_line line -stages 4 -stack 2 -tap 1
-    }]
+    }]]
     set layout [harness::contents [file join $folder line.mag]]
     harness::assert {[harness::count {^use sinv +X[0-9]+} $layout] == 4} "the rebuilt line is not 4 stages"
 }

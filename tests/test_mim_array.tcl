@@ -143,18 +143,14 @@ harness::case "missing leaf refused" {
 }
 harness::case "garbled leaf refused" {
     set copy [mim_tests::library_copy garbled_leaf {
-        set channel [open [file join $leaves mim_unit_10.mag] w]
-        puts $channel "magic\ntech sky130A\n<< metal3 >>\nrect 0 0 twelve 2400"
-        close $channel
+        file copy -force [file join $harness::root tests cases bad_rect.mag] [file join $leaves mim_unit_10.mag]
     }]
     mim_tests::refuses_in $copy garbled_leaf [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1"] \
         "*leaf cell mim_unit_10 loaded empty*"
 }
 harness::case "garbled dummy refused" {
     set copy [mim_tests::library_copy garbled_dummy {
-        set channel [open [file join $leaves mim_dummy_10.mag] w]
-        puts $channel "not a layout"
-        close $channel
+        file copy -force [file join $harness::root tests cases not_a_layout.mag] [file join $leaves mim_dummy_10.mag]
     }]
     mim_tests::refuses_in $copy garbled_dummy [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1"] \
         "*leaf cell mim_dummy_10 loaded empty*"

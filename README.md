@@ -55,6 +55,8 @@ tools/setup.sh installs the Debian packages that are used (make, tcl8.6, coreuti
 | leaves/ | hand-drawn .mag leaves and their .spice subcircuits |
 | signoff/ | configuration, locked limits, pending list |
 | benches/ | ngspice decks |
+| models/ | Verilog-A model (not written yet) |
+| views/ | xschem symbols and LEF (not drawn yet) |
 | tools/ | build and set-up scripts |
-| tests/ | tclsh test runner, cases/, fixtures/, faults/ |
+| tests/ | tclsh test runner; test inputs in cases/, files from elsewhere in fixtures/, planted faults in faults/ |
 | doc/ | design notes and the design review |
