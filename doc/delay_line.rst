@@ -98,7 +98,7 @@ Comparison with the plan
 
 The plan's figures for 32 lvt stages at tt are a race of 23 to 26 ns and 95 to 130 ps/mV. The schematic line matches the race (24.2 ns) and is a little more sensitive (136 to 143 ps/mV). The extracted line is 26% slower at tt and 39% slower at ss_cold, and its sensitivity grows with it (178 to 186 ps/mV at tt). At ss_cold the race fell to 73.7 ns with the extracted wiring capacitors removed and to 81.7 ns with the junction areas removed, against 90.2 ns with both. The wiring left is mostly the edge capacitance of the gate poly and the short met1 of IN and OUT, which the device sizes fix. The plan's 44 to 55 ns at ss_cold was a schematic figure and does not hold after extraction.
 
-The leakage at ff_hot can be checked by hand. With the input held, 16 stages have their pull-up stack off, and the plan's 166 nA/um for a stacked lvt pfet pair at 0.8 V, ff and 125 C gives 16 x 0.84 um x 166 nA/um = 2.23 uA. The 16 off nfet stacks add the rest of the 2.43 uA measured. Both held states leak the same to within 0.1%, as expected from the even split of the stages.
+The leakage at ff_hot agrees with a hand calculation. With the input held, 16 stages have their pull-up stack off, and the plan's 166 nA/um for a stacked lvt pfet pair at 0.8 V, ff and 125 C gives 16 x 0.84 um x 166 nA/um = 2.23 uA. The 16 off nfet stacks add the rest of the 2.43 uA measured. Both held states leak the same to within 0.1%, as expected from the even split of the stages.
 
 Consequences for the comparator
 -------------------------------

@@ -16,7 +16,7 @@ Findings
      - Fix
      - Covered by
    * - R1
-     - At ss_cold with cap-low MiM a single toggle per decision supplies only 88 uA. At 100 uA the output sags until VOP2 fires a double toggle of about 50 mV, the next decision skips, and the cycle repeats. The study put ripple at 47 to 58 mV before switching spikes, against the 50 mV of row 3. More Cs does not help, because a step is about 0.2 V / M whatever Cs is.
+     - At ss_cold with cap-low MiM a single toggle per decision supplies only 88 uA. At 100 uA the output sags until VOP2 fires a double toggle of about 50 mV, the next decision toggles nothing, and the pattern repeats. The study put ripple at 47 to 58 mV before switching spikes, against the 50 mV of row 3. More Cs does not help, because a step is about 0.2 V / M whatever Cs is.
      - high
      - Sixteen slices of 180 pF. VOP1 toggles two slices and VOP2 adds a third, half a base step. Capacity is at least 120% of 100 uA plus the internal load at cap-low, and the VOP2 margin is at least 30 mV at ss_cold, which puts the tap near stage 24.
      - heavy.ripple_100u at every corner (pending: bench heavy). The VOP2 margin per corner goes into the design notes (pending: monocap:study:margins).
