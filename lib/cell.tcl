@@ -14,10 +14,7 @@ namespace eval monocap {
 
     proc discard_cell {name} {
         if {$name in [cellname list allcells]} {
-            # a loaded cell cannot be deleted, so step off it first
-            load monocap_scratch
-            catch {cellname delete $name}
-            catch {cellname delete monocap_scratch}
+            forget_leaf $name
         }
         file delete -force $name.mag $name.spice
     }
@@ -97,7 +94,8 @@ namespace eval monocap {
         return $outline
     }
 
-    # Drops a leaf that failed its checks, so that the next call reads the file again.
+    # Drops a cell from memory, so that the next load reads its file again.
+    # A loaded cell cannot be deleted, so the window steps off it first.
     proc forget_leaf {leaf} {
         load monocap_scratch
         catch {cellname delete $leaf}
