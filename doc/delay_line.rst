@@ -40,6 +40,8 @@ The dline bench races two extracted dl32 lines from the same edge, one at 0.800 
 - ps_per_mv_rise and ps_per_mv_fall, the arrival time of the 0.79 V line less that of the 0.80 V line, divided by 10 mV,
 - leak_ua twice, the mean supply current of the 0.8 V line with its input held high (420 to 515 ns) and held low (620 to 700 ns).
 
+The tests run the bench on a stand-in line, an RC of 10 ns charged to its own supply and sensed at 0.4 V, whose race times, gains and leakage follow by hand. They catch a swapped edge, a swapped line or a lost factor, and they also check that a line which never switches prints no race figures.
+
 The transient runs at reltol=1e-4 with a 50 ps maximum step. In direct ngspice runs of the bench on the schematic line at tt, a 500 ps maximum step moved the race by 0.12 ns and a 100 ps step by 10 ps, both against a 20 ps step.
 
 Results
