@@ -4,6 +4,13 @@ proc mim_tests::call {arguments} {
     return "monocap::mim_array $arguments"
 }
 
+# One case for each row of title, folder, arguments and expected message.
+proc mim_tests::refusals {table} {
+    foreach {title folder arguments pattern} $table {
+        harness::case $title [list harness::refuses $folder [call $arguments] $pattern]
+    }
+}
+
 # Copies monocap and the MiM leaves into a folder of its own, then lets
 # change damage the copy's leaves. The real leaves are never touched.
 proc mim_tests::library_copy {name change} {
@@ -30,29 +37,25 @@ proc mim_tests::refuses_in {copy name script pattern} {
 }
 
 # ROWS AND COLUMNS
-harness::case "rows 0 refused" {
-    harness::refuses rows_0 [mim_tests::call "try -rows 0 -cols 2 -unit 10 -dummies 1"] \
-        "*-rows must be an integer from 1 to 64, got 0"
-}
-harness::case "rows 65 refused" {
-    harness::refuses rows_65 [mim_tests::call "try -rows 65 -cols 2 -unit 10 -dummies 1"] \
-        "*-rows must be an integer from 1 to 64, got 65"
-}
-harness::case "cols 0 refused" {
-    harness::refuses cols_0 [mim_tests::call "try -rows 2 -cols 0 -unit 10 -dummies 1"] \
-        "*-cols must be an integer from 1 to 64, got 0"
-}
-harness::case "cols 65 refused" {
-    harness::refuses cols_65 [mim_tests::call "try -rows 2 -cols 65 -unit 10 -dummies 1"] \
-        "*-cols must be an integer from 1 to 64, got 65"
-}
-harness::case "rows 2.5 refused" {
-    harness::refuses rows_fraction [mim_tests::call "try -rows 2.5 -cols 2 -unit 10 -dummies 1"] \
-        "*-rows must be an integer from 1 to 64, got '2.5'"
-}
-harness::case "negative cols refused" {
-    harness::refuses cols_negative [mim_tests::call "try -rows 2 -cols -3 -unit 10 -dummies 1"] \
-        "*-cols must be an integer from 1 to 64, got -3"
+mim_tests::refusals {
+    {rows 0 refused} rows_0
+        {try -rows 0 -cols 2 -unit 10 -dummies 1}
+        {*-rows must be an integer from 1 to 64, got 0}
+    {rows 65 refused} rows_65
+        {try -rows 65 -cols 2 -unit 10 -dummies 1}
+        {*-rows must be an integer from 1 to 64, got 65}
+    {cols 0 refused} cols_0
+        {try -rows 2 -cols 0 -unit 10 -dummies 1}
+        {*-cols must be an integer from 1 to 64, got 0}
+    {cols 65 refused} cols_65
+        {try -rows 2 -cols 65 -unit 10 -dummies 1}
+        {*-cols must be an integer from 1 to 64, got 65}
+    {rows 2.5 refused} rows_fraction
+        {try -rows 2.5 -cols 2 -unit 10 -dummies 1}
+        {*-rows must be an integer from 1 to 64, got '2.5'}
+    {negative cols refused} cols_negative
+        {try -rows 2 -cols -3 -unit 10 -dummies 1}
+        {*-cols must be an integer from 1 to 64, got -3}
 }
 harness::case "1 x 1 builds" {
     set folder [harness::builds smallest [mim_tests::call "try -rows 1 -cols 1 -unit 10 -dummies 0"]]
@@ -73,13 +76,13 @@ harness::case "64 x 64 with a ring of 4 builds" {
 }
 
 # DUMMIES
-harness::case "dummies -1 refused" {
-    harness::refuses dummies_negative [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies -1"] \
-        "*-dummies must be an integer from 0 to 4, got -1"
-}
-harness::case "dummies 5 refused" {
-    harness::refuses dummies_5 [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 5"] \
-        "*-dummies must be an integer from 0 to 4, got 5"
+mim_tests::refusals {
+    {dummies -1 refused} dummies_negative
+        {try -rows 2 -cols 2 -unit 10 -dummies -1}
+        {*-dummies must be an integer from 0 to 4, got -1}
+    {dummies 5 refused} dummies_5
+        {try -rows 2 -cols 2 -unit 10 -dummies 5}
+        {*-dummies must be an integer from 0 to 4, got 5}
 }
 harness::case "dummies 0 builds" {
     set folder [harness::builds dummies_0 [mim_tests::call "try -rows 2 -cols 3 -unit 10 -dummies 0"]]
@@ -95,25 +98,22 @@ harness::case "dummies 4 builds" {
 }
 
 # UNIT AND OPTIONS
-harness::case "unit 50 refused with the drawn sizes" {
-    harness::refuses unit_50 [mim_tests::call "try -rows 2 -cols 2 -unit 50 -dummies 1"] \
-        "*-unit must be one of 10, got '50'"
-}
-harness::case "unknown option refused" {
-    harness::refuses unknown [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1 -layers 3"] \
-        "*unknown option '-layers'*"
-}
-harness::case "missing value refused" {
-    harness::refuses no_value [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies"] \
-        "*-dummies needs a value*"
-}
-harness::case "missing option refused" {
-    harness::refuses no_unit [mim_tests::call "try -rows 2 -cols 2 -dummies 1"] \
-        "*-unit is required*"
-}
-harness::case "leaf name refused" {
-    harness::refuses leaf_name [mim_tests::call "mim_unit_10 -rows 2 -cols 2 -unit 10 -dummies 1"] \
-        "*'mim_unit_10' is a leaf cell*"
+mim_tests::refusals {
+    {unit 50 refused with the drawn sizes} unit_50
+        {try -rows 2 -cols 2 -unit 50 -dummies 1}
+        {*-unit must be one of 10, got '50'}
+    {unknown option refused} unknown
+        {try -rows 2 -cols 2 -unit 10 -dummies 1 -layers 3}
+        {*unknown option '-layers'*}
+    {missing value refused} no_value
+        {try -rows 2 -cols 2 -unit 10 -dummies}
+        {*-dummies needs a value*}
+    {missing option refused} no_unit
+        {try -rows 2 -cols 2 -dummies 1}
+        {*-unit is required*}
+    {leaf name refused} leaf_name
+        {mim_unit_10 -rows 2 -cols 2 -unit 10 -dummies 1}
+        {*'mim_unit_10' is a leaf cell*}
 }
 
 # CFLY_DEMO
