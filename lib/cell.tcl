@@ -2,11 +2,26 @@
 
 namespace eval monocap {
 
-    # Runs body to draw cell name. On any error the cell and its files are
-    # removed, so a refused or failed build leaves nothing behind.
+    # Opens a fresh cell name, runs body to draw it and write its netlist,
+    # then saves it. On any error the cell and its files are removed, so a
+    # refused or failed build leaves nothing behind. Leaves are checked
+    # before this, because loading one moves the window off the new cell.
     proc build_cell {name body} {
-        file delete -force $name.mag $name.spice
-        if {[catch {uplevel 1 $body} message options]} {
+        discard_cell $name
+        if {[catch {
+            cellname create $name
+            load $name
+            if {[cellname list window] ne $name} {
+                error "could not open a new cell $name"
+            }
+            uplevel 1 $body
+            save $name
+            foreach file [list $name.mag $name.spice] {
+                if {![file isfile $file]} {
+                    error "$file was not written"
+                }
+            }
+        } message options]} {
             discard_cell $name
             return -options $options $message
         }
@@ -14,7 +29,7 @@ namespace eval monocap {
 
     proc discard_cell {name} {
         if {$name in [cellname list allcells]} {
-            forget_leaf $name
+            forget_cell $name
         }
         file delete -force $name.mag $name.spice
     }
@@ -75,11 +90,11 @@ namespace eval monocap {
 
             # an empty cell reads back with a 1 by 1 box
             if {$right - $left <= 1 || $top - $bottom <= 1} {
-                forget_leaf $leaf
+                forget_cell $leaf
                 error "$command: leaf cell $leaf loaded empty, its $leaf.mag is damaged or not a layout"
             }
             if {[llength $missing] > 0} {
-                forget_leaf $leaf
+                forget_cell $leaf
                 error "$command: leaf cell $leaf lacks the ports [join $missing {, }], its $leaf.mag is damaged or not this leaf"
             }
 
@@ -96,11 +111,16 @@ namespace eval monocap {
 
     # Drops a cell from memory, so that the next load reads its file again.
     # A loaded cell cannot be deleted, so the window steps off it first.
-    proc forget_leaf {leaf} {
+    proc forget_cell {cell} {
         load monocap_scratch
-        catch {cellname delete $leaf}
+        catch {cellname delete $cell}
         catch {cellname delete monocap_scratch}
     }
+}
+
+# DRAWING
+
+namespace eval monocap {
 
     proc paint_box {layer left bottom right top} {
         box values ${left}i ${bottom}i ${right}i ${top}i

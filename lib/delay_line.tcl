@@ -15,35 +15,22 @@ namespace eval monocap {
         set stages [dict get $options -stages]
         set tap [dict get $options -tap]
 
-        set saved [units]
-        units internal
-        try {
-            set leaf [check_leaf $command sinv {IN OUT VDD VSS}]
-            set in [dict get $leaf IN]
-            set out [dict get $leaf OUT]
-            if {[lindex $in 1] + [lindex $in 3] != [lindex $out 1] + [lindex $out 3]} {
-                forget_leaf sinv
-                error "$command: leaf cell sinv has IN and OUT at different heights, so stages would not join by abutment"
-            }
-            build_cell $name {
-                draw_delay_line $command $name $leaf $stages $tap
-                write_netlist $name {IN OUT TAP VDD VSS} [delay_line_body $stages $tap] \
-                    [list "sinv stages: $stages, stack: 2, TAP at the output of stage $tap"]
-            }
-        } finally {
-            units {*}$saved
+        set leaf [check_leaf $command sinv {IN OUT VDD VSS}]
+        set in [dict get $leaf IN]
+        set out [dict get $leaf OUT]
+        if {[lindex $in 1] + [lindex $in 3] != [lindex $out 1] + [lindex $out 3]} {
+            forget_cell sinv
+            error "$command: leaf cell sinv has IN and OUT at different heights, so stages would not join by abutment"
+        }
+        build_cell $name {
+            draw_delay_line $leaf $stages $tap
+            write_netlist $name {IN OUT TAP VDD VSS} [delay_line_body $stages $tap] \
+                [list "sinv stages: $stages, stack: 2, TAP at the output of stage $tap"]
         }
         return $name
     }
 
-    proc draw_delay_line {command name leaf stages tap} {
-        discard_cell $name
-        cellname create $name
-        load $name
-        if {[cellname list window] ne $name} {
-            error "$command: could not open a new cell $name"
-        }
-
+    proc draw_delay_line {leaf stages tap} {
         # STAGES
         set left [dict get $leaf left]
         set bottom [dict get $leaf bottom]
@@ -77,11 +64,6 @@ namespace eval monocap {
         add_port 3 TAP metal2 $pin 0 output signal
         add_port 4 VDD metal1 [dict get $leaf VDD] 0 inout power
         add_port 5 VSS metal1 [dict get $leaf VSS] 0 inout ground
-
-        save $name
-        if {![file isfile $name.mag]} {
-            error "$command: Magic did not write $name.mag"
-        }
     }
 
     # The label gets metal of its own in the top cell, so it is a pin there.

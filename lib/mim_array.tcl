@@ -24,16 +24,11 @@ namespace eval monocap {
         set dummy [dict get $size dummy]
         set pitch [dict get $size pitch]
 
+        check_mim_leaf $unit {TOP BOT} $pitch
+        if {$ring > 0} {
+            check_mim_leaf $dummy {BOT} $pitch
+        }
         build_cell $name {
-            check_mim_leaf $unit {TOP BOT} $pitch
-            if {$ring > 0} {
-                check_mim_leaf $dummy {BOT} $pitch
-            }
-            if {$name in [cellname list allcells]} {
-                discard_cell $name
-            }
-            load $name
-
             # UNITS AND RING
             set body {}
             for {set row 0} {$row < $rows + 2 * $ring} {incr row} {
@@ -84,7 +79,6 @@ namespace eval monocap {
             port make 2
             select clear
 
-            save $name
             set notes [list \
                 "$rows x $columns $unit, ring of $ring $dummy" \
                 "pitch [expr {$pitch * 0.005}] um"]
@@ -98,7 +92,7 @@ namespace eval monocap {
         set outline [check_leaf monocap::mim_array $leaf $ports]
         set bounds [lmap side {left bottom right top} {dict get $outline $side}]
         if {$bounds ne [list 0 0 $pitch $pitch]} {
-            forget_leaf $leaf
+            forget_cell $leaf
             error "monocap::mim_array: leaf $leaf spans [format_um $bounds] um, expected [format_um [list 0 0 $pitch $pitch]] um"
         }
     }
