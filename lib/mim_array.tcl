@@ -84,6 +84,7 @@ namespace eval monocap {
                 "pitch [expr {$pitch * 0.005}] um"]
             write_netlist $name {TOP BOT} $body $notes
         }
+        return $name
     }
 
     # Units join their plates by abutment, so a leaf off its pitch would

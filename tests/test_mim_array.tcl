@@ -169,3 +169,9 @@ harness::case "leaf without TOP refused" {
     mim_tests::refuses_in $copy unlabelled_leaf [mim_tests::call "try -rows 2 -cols 2 -unit 10 -dummies 1"] \
         "*leaf cell mim_unit_10 lacks the ports TOP*"
 }
+
+harness::case "mim_array returns the name of the cell" {
+    set outcome [harness::magic [harness::folder named] [mim_tests::call "named -rows 2 -cols 2 -unit 10 -dummies 0"]]
+    harness::assert {[dict get $outcome error] eq {}} "build failed: [dict get $outcome error]"
+    harness::assert {[dict get $outcome result] eq "named"} "returned '[dict get $outcome result]'"
+}
