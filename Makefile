@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/sc2to1.toml
 
-.PHONY: setup gds lvs pex test signoff clean
+.PHONY: setup gds lvs pex test signoff check-rings clean
 
 setup:
 	bash tools/setup.sh
@@ -21,6 +21,9 @@ pex: gds
 
 test:
 	tclsh tests/run.tcl
+
+check-rings:
+	$(PYTHON_EXE) tools/ring_check.py build/gds/dlpair.gds dlpair
 
 signoff: gds
 	signoff run $(CONFIG)

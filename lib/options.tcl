@@ -2,8 +2,9 @@
 
 namespace eval monocap {
 
-    # spec is a list of {option kind low high}. kind is "int" (low..high),
-    # or "choice" with the allowed words in low and high unused.
+    # spec is a list of {option kind low high ?default?}. kind is "int"
+    # (low..high), or "choice" with the allowed words in low and high unused.
+    # An option without a default is required.
     proc parse_options {command spec words} {
         if {[llength $words] < 1} {
             error "$command: missing NAME, the cell to build"
@@ -33,12 +34,17 @@ namespace eval monocap {
         # in the order of spec, so that a bound can name an option checked before it
         set values [dict create name $name]
         foreach entry $spec {
-            set entry [resolve_bounds $entry $values]
             set option [lindex $entry 0]
-            if {![dict exists $given $option]} {
+            set default [lindex $entry 4]
+            set entry [resolve_bounds [lrange $entry 0 3] $values]
+            if {[dict exists $given $option]} {
+                set value [dict get $given $option]
+            } elseif {$default ne {}} {
+                set value $default
+            } else {
                 error "$command: $option is required ([describe_range $entry])"
             }
-            dict set values $option [check_value $command $entry [dict get $given $option]]
+            dict set values $option [check_value $command $entry $value]
         }
         return $values
     }

@@ -24,6 +24,10 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.m
     echo "setup: PDK_ROOT does not hold sky130A" >&2
     status=1
 fi
+if [ -z "${PYTHON_EXE:-}" ] || ! "$PYTHON_EXE" -c "import klayout.db" >/dev/null 2>&1; then
+    echo "setup: PYTHON_EXE does not name a Python with the klayout module" >&2
+    status=1
+fi
 [ "$status" -eq 0 ] || exit 1
 
 echo "magic $(magic -dnull -noconsole --version 2>/dev/null | head -n 1)"
@@ -31,3 +35,4 @@ echo "$(netgen -batch quit 2>/dev/null | grep -m 1 -i '^netgen' || echo 'netgen 
 echo "$(ngspice --version 2>/dev/null | grep -m 1 -i ngspice)"
 echo "$(klayout -v 2>/dev/null)"
 echo "tclsh $(echo 'puts [info patchlevel]' | tclsh)"
+echo "klayout module $("$PYTHON_EXE" -c 'import klayout.db as db; print(db.__version__)' 2>/dev/null || echo '(version not printed)')"
