@@ -24,6 +24,7 @@ test:
 
 check-rings:
 	$(PYTHON_EXE) tools/ring_check.py build/gds/dlpair.gds dlpair
+	$(PYTHON_EXE) tools/ring_check.py build/gds/comparator.gds comparator_pair
 
 signoff: gds
 	signoff run $(CONFIG)

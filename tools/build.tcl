@@ -8,13 +8,14 @@ if {[catch {
     # COMPARATOR
     monocap::delay_line dl32 -stages 32 -stack 2 -tap 24
     monocap::pair dlpair -style interdigitated -guard pring
+    monocap::comparator comparator
 
     # CAPACITORS
     monocap::mim_array cfly_demo -rows 6 -cols 6 -unit 10 -dummies 1
 
     # GDS
     file mkdir ../gds
-    foreach cell {sinv mim_unit_10 mim_dummy_10 pring_h pring_v pring_c dl32 dlpair cfly_demo} {
+    foreach cell {sinv mim_unit_10 mim_dummy_10 pring_h pring_v pring_c rinv dpin rarbn lshift vinv vnand2 vmuxi vlatch vpulse clkbuf dl32 dlpair comparator_pair comparator cfly_demo} {
         load $cell
         gds write ../gds/$cell.gds
         if {![file exists ../gds/$cell.gds]} {

@@ -1,0 +1,66 @@
+namespace eval comparator_tests {}
+
+proc comparator_tests::refused {name arguments pattern} {
+    harness::refuses $name "monocap::comparator $arguments" $pattern
+}
+
+# The net that each line's instance of a stage drives, from a pair netlist.
+proc comparator_tests::pins_on {netlist net} {
+    return [harness::count "^X(?:ref|out)pin\[0-9\]+ $net " $netlist]
+}
+
+# COMPARATOR
+harness::case "comparator builds with the plan's taps" {
+    set folder [harness::builds comparator "monocap::comparator comparator"]
+    set netlist [harness::contents [file join $folder comparator.spice]]
+    harness::assert {[regexp -line {^.subckt comparator CLK VREF VOUT VIN VSS VOP1 VOP2 RESCUE STROBE$} $netlist]} \
+        "the ports are not those of the comparator"
+    harness::assert {[harness::count { rarbn$} $netlist] == 6} "the comparator has other than six arbiters"
+    harness::assert {[harness::count { lshift$} $netlist] == 7} "the comparator has other than seven level shifters"
+    harness::assert {[harness::count { vlatch$} $netlist] == 3} "the comparator has other than three latches"
+    harness::assert {[harness::count {^Xpair launch } $netlist] == 1} "the pair is not launched from the CLK buffer"
+    harness::assert {[file isfile [file join $folder comparator_pair.spice]]} "the pair was not written"
+}
+harness::case "every tap carries as many pins on both lines" {
+    set folder [harness::builds comparator_loads "monocap::comparator comparator"]
+    set netlist [harness::contents [file join $folder comparator_pair.spice]]
+    foreach tap {end end_fall tap tap_fall rise fall} {
+        set reference [comparator_tests::pins_on $netlist r_$tap]
+        set output [comparator_tests::pins_on $netlist o_$tap]
+        harness::assert {$reference == $output && $reference > 0} "stage $tap: $reference pins on the reference line, $output on the output line"
+    }
+    harness::assert {[comparator_tests::pins_on $netlist r_end] == 4} "stage 32 does not carry four pins"
+    harness::assert {[regexp -line {^Xo31 \S+ o_end_fall VOUT VSS sinv$} $netlist]} "stage 31 of the output line does not drive o_end_fall"
+}
+harness::case "each arbiter compares a reference pin with an output pin" {
+    set folder [harness::builds comparator_arbiters "monocap::comparator comparator"]
+    set netlist [harness::contents [file join $folder comparator.spice]]
+    foreach decision {r1 r2 r3 f1 f2 f3} {
+        harness::assert {[regexp -line "^XA$decision pref_$decision pout_$decision ya_$decision yb_$decision VREF VSS rarbn$" $netlist]} \
+            "arbiter $decision is not wired to its pins"
+        harness::assert {[regexp -line "^XL$decision ask_$decision askb_$decision high_$decision VIN VSS lshift$" $netlist]} \
+            "the level shifter of $decision is not fed from one side of its arbiter"
+    }
+}
+
+# ARGUMENTS
+harness::case "comparator tap next to the rescue tap refused" {
+    comparator_tests::refused tap_next "c -tap 9" "*-tap must be an integer from 10 to 31, got 9"
+}
+harness::case "comparator odd rescue refused" {
+    comparator_tests::refused rescue_odd "c -rescue 9" "*-rescue must be an even stage*"
+}
+harness::case "comparator unknown option refused" {
+    comparator_tests::refused unknown "c -style interdigitated" "*unknown option '-style'*"
+}
+harness::case "comparator name of a leaf refused" {
+    comparator_tests::refused leaf_name "rinv" "*NAME 'rinv' is a leaf cell*"
+}
+harness::case "pair with pins refuses a tap next to the rescue tap" {
+    harness::refuses pins_next "monocap::pair p -style interdigitated -guard pring -loads pins -tap 9" \
+        "*-tap must be at least -rescue + 2 with -loads pins, got 9"
+}
+harness::case "pair with unknown loads refused" {
+    harness::refuses loads_bad "monocap::pair p -style interdigitated -guard pring -loads dummies" \
+        "*-loads must be one of none, pins, got 'dummies'"
+}

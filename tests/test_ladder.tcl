@@ -1,0 +1,95 @@
+namespace eval ladder_tests {}
+
+source [file join $harness::root tools ladder.tcl]
+
+# A printed result of the deck, with a reference race of 90 ns.
+proc ladder_tests::output {lines} {
+    return [join [concat {"REFERENCE 9e-08"} $lines] \n]
+}
+
+# LEVELS
+harness::case "ladder runs from 0.78 V down to 0 in 20 mV steps" {
+    set levels [ladder::levels]
+    harness::assert {[llength $levels] == 40} "[llength $levels] levels"
+    harness::assert {[lindex $levels 0] eq "0.780" && [lindex $levels end] eq "0.000"} "ends [lindex $levels 0] and [lindex $levels end]"
+}
+harness::case "an arrival at the find limit still leaves three periods of hold" {
+    harness::assert {abs([ladder::find_limit] - 6.9e-6) < 1e-12} "find limit [ladder::find_limit]"
+}
+
+# PARSING
+harness::case "parse reads levels and marks the rest beyond" {
+    set text [ladder_tests::output {
+        "LEVEL 0.780 arrival 1.2e-07 rescue 3e-08 rise 1.8 fall 1.8"
+        "LEVEL 0.760 beyond"
+    }]
+    set result [ladder::parse $text {0.780 0.760 0.740}]
+    harness::assert {[dict get $result reference] == 9e-08} "reference [dict get $result reference]"
+    set levels [dict get $result levels]
+    harness::assert {[dict get $levels 0.740] eq "beyond"} "0.740 is [dict get $levels 0.740]"
+    harness::assert {[lindex [dict get $levels 0.780] 0] == 1.2e-07} "arrival [dict get $levels 0.780]"
+}
+harness::case "parse fails on a missing level" {
+    set text [ladder_tests::output {"LEVEL 0.780 arrival 1.2e-07 rescue 3e-08 rise 1.8 fall 1.8"}]
+    harness::assert {[catch {ladder::parse $text {0.780 0.760}} message]} "a missing level passed"
+    harness::assert {[string match "*no result for 0.760 V*" $message]} $message
+}
+harness::case "parse fails on a garbled value" {
+    set text [ladder_tests::output {"LEVEL 0.780 arrival abc rescue 3e-08 rise 1.8 fall 1.8"}]
+    harness::assert {[catch {ladder::parse $text {0.780}} message]} "a garbled value passed"
+}
+harness::case "parse fails on a garbled line" {
+    set text [ladder_tests::output {"LEVEL 0.780 arrived"}]
+    harness::assert {[catch {ladder::parse $text {0.780}} message]} "a garbled line passed"
+}
+harness::case "parse fails without the reference race" {
+    set text "LEVEL 0.780 arrival 1e-07 rescue 3e-08 rise 1.8 fall 1.8"
+    harness::assert {[catch {ladder::parse $text {0.780}} message]} "no reference passed"
+}
+
+# JUDGING
+harness::case "a level passes when one sense asks, in either order" {
+    harness::assert {[ladder::asked {1e-7 1e-8 1.8 0.0} 1.8]} "rising request not seen"
+    harness::assert {[ladder::asked {1e-7 1e-8 0.0 1.8} 1.8]} "falling request not seen"
+    harness::assert {![ladder::asked {1e-7 1e-8 0.0 0.0} 1.8]} "no request passed"
+}
+harness::case "a request just under half the supply does not count" {
+    harness::assert {![ladder::asked {1e-7 1e-8 0.89 0.89} 1.8]} "0.89 V counted as a request"
+    harness::assert {[ladder::asked {1e-7 1e-8 0.91 0.0} 1.8]} "0.91 V not counted"
+}
+harness::case "judge counts failures, judged and beyond levels" {
+    set results [dict create 0.780 {1e-7 1e-8 1.8 1.8} 0.760 {2e-7 2e-8 0 0} 0.740 beyond]
+    set verdict [ladder::judge $results 1.8]
+    harness::assert {[dict get $verdict judged] == 2 && [dict get $verdict beyond] == 1} "$verdict"
+    harness::assert {[dict get $verdict failed] eq "0.760"} "failed [dict get $verdict failed]"
+}
+
+# BANDS
+# Arrivals of 0.5 us at 0.70 V and 2 us at 0.66 V: the middle of band 1,
+# 0.75 us + 90 ns, lies at a fraction ln(0.5/0.84)/ln(0.5/2) = 0.374 of the
+# way down, 0.6850 V. Band 2 (1.84 us) lies at ln(0.5/1.84)/ln(0.25) = 0.940
+# of the way, 0.6624 V.
+harness::case "band points by hand between two measured levels" {
+    set results [dict create 0.700 {5e-7 1e-7 1.8 1.8} 0.660 {2e-6 4e-7 1.8 1.8} 0.640 beyond]
+    set found [ladder::bands $results 9e-8 stage32]
+    harness::assert {[llength $found] == 2} "found $found"
+    harness::assert {abs([lindex $found 0] - 0.6850) < 0.0002} "band 1 at [lindex $found 0]"
+    harness::assert {abs([lindex $found 1] - 0.6624) < 0.0002} "band 2 at [lindex $found 1]"
+}
+harness::case "band points follow the rescue tap when asked" {
+    set results [dict create 0.700 {5e-7 9e-7 1.8 1.8} 0.660 {2e-6 2e-6 1.8 1.8}]
+    set found [ladder::bands $results 9e-8 rescue]
+    harness::assert {[llength $found] == 1} "found $found"
+}
+harness::case "no band point where no measured level brackets the band" {
+    set results [dict create 0.780 {1e-7 1e-8 1.8 1.8} 0.760 {1.2e-7 2e-8 1.8 1.8}]
+    harness::assert {[llength [ladder::bands $results 9e-8 stage32]] == 0} "found a band point"
+}
+
+# DECK
+harness::case "the deck holds every level and stops each at the find limit" {
+    set text [ladder::deck header.spice cells.spice {0.780 0.760}]
+    harness::assert {[harness::count {alter vout dc = 0.7[86]0} $text] == 2} "levels missing from the deck"
+    harness::assert {[harness::count {stop when time > 7e-06} $text] == 2} "the find limit is not 7 us"
+    harness::assert {[harness::count {^\.include "header.spice"$} $text] == 1} "the header is not included"
+}

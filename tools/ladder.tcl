@@ -1,0 +1,277 @@
+# Alias ladder of the comparator, run by signoff as the command of bench ladder.
+
+namespace eval ladder {
+    variable period 1e-6
+    variable first_edge 100e-9
+    variable hold_limit 10e-6
+    variable settle_periods 2
+    variable judged_periods 1
+    variable step 0.02
+    variable top 0.78
+    variable overshoot {0.81 0.85 0.90}
+}
+
+# LEVELS
+
+# The ladder runs from the top down, because a line only slows as VOUT
+# falls: once one level's hold passes the limit, every lower one does too.
+proc ladder::levels {} {
+    variable step
+    variable top
+    set levels {}
+    for {set index [expr {round($top / $step)}]} {$index >= 0} {incr index -1} {
+        lappend levels [format %.3f [expr {$index * $step}]]
+    }
+    return $levels
+}
+
+# The edge of stage 32 must arrive, and the line settle for two periods,
+# early enough that the judged periods still end within the limit.
+proc ladder::find_limit {} {
+    variable period
+    variable first_edge
+    variable hold_limit
+    variable settle_periods
+    variable judged_periods
+    return [expr {$hold_limit - $first_edge - ($settle_periods + $judged_periods) * $period}]
+}
+
+# DECK
+
+proc ladder::deck {header netlist levels} {
+    variable period
+    variable first_edge
+    variable hold_limit
+    variable settle_periods
+    set half [expr {$period / 2}]
+    set lines [list "* alias ladder of the comparator" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        "Vin vin 0 {vdd}" "Vref vref 0 0.8" "Vout vout 0 DC 0.8" \
+        "Vclk clk 0 PULSE(0 {vdd} $first_edge 0.1n 0.1n [expr {$half - 0.1e-9}] $period)" \
+        "Xdut clk vref vout vin 0 vop1 vop2 rescue strobe comparator" \
+        "Cvop1 vop1 0 5f" "Cvop2 vop2 0 5f" "Cstrobe strobe 0 5f" \
+        ".control" "let beyond = 0" "let tref = 0"]
+    set find [format %g [expr {[find_limit] + $first_edge}]]
+    set first 1
+    foreach level $levels {
+        lappend lines "if beyond = 0" \
+            "  alter vout dc = $level" \
+            "  delete all" \
+            "  stop when v(xdut.pout_r1) < 0.4" \
+            "  stop when time > $find" \
+            "  tran 0.1n $hold_limit 0 10n" \
+            "  let stopped = time\[length(time) - 1\]"
+        if {$first} {
+            lappend lines "  meas tran tref when v(xdut.pref_r1)=0.4 fall=1 from=$first_edge" \
+                "  let tref = tref - $first_edge" \
+                "  echo \"REFERENCE \$&tref\""
+            set first 0
+        }
+        lappend lines "  if stopped < $find" \
+            "    let arrival = stopped - $first_edge" \
+            "    let edges = ceil((arrival + $settle_periods * $period) / $period)" \
+            "    let judged = $first_edge + edges * $period" \
+            "    let hold = judged + $period" \
+            "    delete all" \
+            "    stop when time > \$&hold" \
+            "    resume" \
+            "    let rise_at = judged + [expr {$half - 50e-9}]" \
+            "    let fall_at = judged + [expr {$period - 50e-9}]" \
+            "    meas tran ask_rise find v(vop1) at=\$&rise_at" \
+            "    meas tran ask_fall find v(vop1) at=\$&fall_at" \
+            "    meas tran rescue_arrival when v(xdut.pout_r3)=0.4 fall=1 from=$first_edge" \
+            "    let rescue_arrival = rescue_arrival - $first_edge" \
+            "    echo \"LEVEL $level arrival \$&arrival rescue \$&rescue_arrival rise \$&ask_rise fall \$&ask_fall\"" \
+            "  else" \
+            "    let beyond = 1" \
+            "    echo \"LEVEL $level beyond\"" \
+            "  end" \
+            "end"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# RESULTS
+
+# Returns a dict: reference (the reference race in s) and levels, a dict of
+# level to {arrival rescue rise fall} or to "beyond". Anything unreadable
+# is an error, never a silent pass.
+proc ladder::parse {text levels} {
+    set found [dict create]
+    set reference {}
+    foreach line [split $text \n] {
+        if {[regexp {^REFERENCE (\S+)$} $line - value]} {
+            if {![string is double -strict $value]} {
+                error "ladder: unreadable reference race '$value'"
+            }
+            set reference $value
+        } elseif {[regexp {^LEVEL (\S+) beyond$} $line - level]} {
+            dict set found $level beyond
+        } elseif {[regexp {^LEVEL (\S+) arrival (\S+) rescue (\S+) rise (\S+) fall (\S+)$} $line - level arrival rescue rise fall]} {
+            foreach value [list $arrival $rescue $rise $fall] {
+                if {![string is double -strict $value]} {
+                    error "ladder: unreadable value '$value' at $level V"
+                }
+            }
+            dict set found $level [list $arrival $rescue $rise $fall]
+        } elseif {[string match LEVEL* $line]} {
+            error "ladder: unreadable line '$line'"
+        }
+    }
+    if {$reference eq {} || $reference <= 0} {
+        error "ladder: no reference race was printed"
+    }
+
+    # Every level up to the first beyond one must have a line; the rest
+    # are beyond by the ordering of the ladder.
+    set seen_beyond 0
+    set results [dict create]
+    foreach level $levels {
+        if {$seen_beyond} {
+            dict set results $level beyond
+        } elseif {![dict exists $found $level]} {
+            error "ladder: no result for $level V"
+        } else {
+            dict set results $level [dict get $found $level]
+            if {[dict get $found $level] eq "beyond"} {
+                set seen_beyond 1
+            }
+        }
+    }
+    return [dict create reference $reference levels $results]
+}
+
+# Levels that land in the middle of each alias band of a tap, from the
+# arrival times measured on the ladder. Band k holds arrival times from
+# (k - 1/2) to k periods after the reference race; its middle is at
+# k - 1/4. Between two measured levels the logarithm of the arrival is
+# taken as linear in VOUT. Only bands whose hold stays within the limit
+# are kept.
+proc ladder::bands {results reference which} {
+    variable period
+    set points {}
+    dict for {level result} $results {
+        if {$result ne "beyond"} {
+            lappend points [list $level [lindex $result [expr {$which eq "rescue" ? 1 : 0}]]]
+        }
+    }
+    set points [lsort -real -index 0 $points]
+    set found {}
+    for {set k 1} {1} {incr k} {
+        set target [expr {($k - 0.25) * $period + $reference}]
+        if {$target > [find_limit]} {
+            break
+        }
+        foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+            lassign $low vlow tlow
+            lassign $high vhigh thigh
+            # arrival falls as VOUT rises
+            if {$tlow >= $target && $thigh < $target && $tlow > 0 && $thigh > 0} {
+                set fraction [expr {(log($tlow) - log($target)) / (log($tlow) - log($thigh))}]
+                lappend found [format %.4f [expr {$vlow + $fraction * ($vhigh - $vlow)}]]
+            }
+        }
+    }
+    return $found
+}
+
+# A level fails when neither race of its judged period asked for charge.
+proc ladder::asked {result supply} {
+    lassign $result - - rise fall
+    return [expr {$rise > $supply / 2 || $fall > $supply / 2}]
+}
+
+proc ladder::judge {results supply} {
+    set judged 0
+    set beyond 0
+    set failed {}
+    dict for {level result} $results {
+        if {$result eq "beyond"} {
+            incr beyond
+        } else {
+            incr judged
+            if {![asked $result $supply]} {
+                lappend failed $level
+            }
+        }
+    }
+    return [dict create judged $judged beyond $beyond failed $failed]
+}
+
+# RUN
+
+proc ladder::simulate {folder name header netlist levels} {
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel [deck $header $netlist $levels]
+    close $channel
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ladder: ngspice failed on $name ($message), see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b} $line] && ![regexp -nocase {measure} $line]} {
+            error "ladder: ngspice reported '$line' on $name, see $log"
+        }
+    }
+    return [parse $text $levels]
+}
+
+proc ladder::main {} {
+    variable overshoot
+    variable hold_limit
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            error "ladder: $name is not set; the ladder runs as a signoff bench command"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set supply $::env(SIGNOFF_VDD)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+
+    # MAIN LADDER AND OVERSHOOT LEVELS
+    set main [simulate $folder ladder $header $netlist [levels]]
+    set above [simulate $folder overshoot $header $netlist $overshoot]
+    set reference [dict get $main reference]
+
+    # BAND POINTS
+    set band_levels [lsort -unique -real [concat \
+        [bands [dict get $main levels] $reference stage32] \
+        [bands [dict get $main levels] $reference rescue]]]
+    set band_results [dict create]
+    if {[llength $band_levels] > 0} {
+        set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels]]
+        set band_results [dict get $bands levels]
+    }
+
+    # FIGURES
+    set ladder [judge [dict merge [dict get $main levels] $band_results] $supply]
+    set requests 0
+    dict for {level result} [dict get $above levels] {
+        if {$result eq "beyond" || [asked $result $supply]} {
+            incr requests
+        }
+    }
+    puts "alias_levels = [llength [dict get $ladder failed]]"
+    puts "alias_judged = [dict get $ladder judged]"
+    puts "alias_beyond = [dict get $ladder beyond]"
+    puts "alias_hold_limit_us = [expr {$hold_limit * 1e6}]"
+    puts "alias_band_points = [llength $band_levels]"
+    puts "overshoot_requests = $requests"
+    puts "ladder_reference_ns = [format %.3f [expr {$reference * 1e9}]]"
+    foreach level [dict get $ladder failed] {
+        puts "# no request at $level V"
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "ladder.tcl"} {
+    if {[catch {ladder::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
