@@ -1,7 +1,8 @@
+RUNS = 200
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/sc2to1.toml
 
-.PHONY: setup gds lvs pex test signoff check-rings clean
+.PHONY: setup gds lvs pex test signoff check-rings mc ladder-fine clean
 
 setup:
 	bash tools/setup.sh
@@ -21,6 +22,16 @@ pex: gds
 
 test:
 	tclsh tests/run.tcl
+
+mc: gds
+	signoff sim $(CONFIG) comp --corner tt --samples $(RUNS)
+	tclsh tools/mc_stats.tcl build/signoff/sc2to1.sim.comp/spec/comp
+
+ladder-fine: gds
+	for corner in tt ss_cold ff_hot; do \
+		LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim $(CONFIG) ladder --corner $$corner --samples 0 || exit 1; \
+		cp build/signoff/sc2to1.sim.ladder/spec/ladder/$$corner/command.log build/ladder-fine-$$corner.log; \
+	done
 
 check-rings:
 	$(PYTHON_EXE) tools/ring_check.py build/gds/dlpair.gds dlpair

@@ -4,18 +4,19 @@
 * at the arbiter inputs ($ref_rise against $out_rise, $ref_fall against
 * $out_fall), from which a secant predicts the flip, and the next two runs
 * test 0.25 mV either side of it. Where those do not bracket the flip, the
-* request and no-request levels found so far are widened or bisected until
-* they lie 0.5 mV apart. A level that asks for charge raises the request
-* side (low), one that does not lowers the other side (high). A search
-* that would leave VOUT - VREF within reach (mV) gives up on that sense.
+* request and no-request levels found so far are widened, in steps from
+* 0.5 mV that double, or bisected until they lie 0.5 mV apart. A level that
+* asks for charge raises the request side (low), one that does not lowers
+* the other side (high). A search that would take VOUT - VREF beyond reach
+* (mV) gives up on that sense.
 let far = 1000
 let reach = 600
 let rise_low = -far
 let rise_high = far
 let fall_low = -far
 let fall_high = far
-let rise_step = 8
-let fall_step = 8
+let rise_step = 0.5
+let fall_step = 0.5
 let rise_level = start
 let fall_level = start
 let rise_delta = 0
@@ -27,17 +28,22 @@ let gain_fall = 0
 let rise_guess = 0
 let fall_guess = 0
 let search_runs = 0
+let predicted = 1
 let done = 0
 while search_runs < runs
   if search_runs = 1
     let rise_level = start + spread
     let fall_level = start + spread
   end
+  * A secant is trusted only with a positive gain and a guess within 40 mV
+  * of start; an output pin that never crossed within its window, for one,
+  * gives neither, and the search then goes on from the decisions alone.
   if search_runs = 2
     let gain_rise = (rise_delta0 - rise_delta) / spread
     let gain_fall = (fall_delta0 - fall_delta) / spread
     let rise_guess = start + rise_delta0 / (gain_rise + (gain_rise eq 0))
     let fall_guess = start + fall_delta0 / (gain_fall + (gain_fall eq 0))
+    let predicted = (gain_rise gt 1) & (gain_fall gt 1) & (abs(rise_guess - start) le 40) & (abs(fall_guess - start) le 40)
     let rise_level = rise_guess - 0.25
     let fall_level = fall_guess - 0.25
   end
@@ -45,7 +51,7 @@ while search_runs < runs
     let rise_level = rise_guess + 0.25
     let fall_level = fall_guess + 0.25
   end
-  if search_runs > 3
+  if (search_runs > 3) | ((search_runs > 1) & (predicted = 0))
     let done = 1
     if rise_high - rise_low > 0.5
       let done = 0
@@ -97,15 +103,21 @@ while search_runs < runs
   * DECISIONS
   meas tran rise_ask find v($out) at=285n
   meas tran fall_ask find v($out) at=595n
-  if rise_ask > 0.9
-    let rise_low = (rise_level gt rise_low) * rise_level + (rise_level le rise_low) * rise_low
-  else
-    let rise_high = (rise_level lt rise_high) * rise_level + (rise_level ge rise_high) * rise_high
+  * A sense whose bracket has closed keeps it; its later runs only
+  * accompany the other sense, and near its flip they need not agree.
+  if rise_high - rise_low > 0.5
+    if rise_ask > 0.9
+      let rise_low = (rise_level gt rise_low) * rise_level + (rise_level le rise_low) * rise_low
+    else
+      let rise_high = (rise_level lt rise_high) * rise_level + (rise_level ge rise_high) * rise_high
+    end
   end
-  if fall_ask > 0.9
-    let fall_low = (fall_level gt fall_low) * fall_level + (fall_level le fall_low) * fall_low
-  else
-    let fall_high = (fall_level lt fall_high) * fall_level + (fall_level ge fall_high) * fall_high
+  if fall_high - fall_low > 0.5
+    if fall_ask > 0.9
+      let fall_low = (fall_level gt fall_low) * fall_level + (fall_level le fall_low) * fall_low
+    else
+      let fall_high = (fall_level lt fall_high) * fall_level + (fall_level ge fall_high) * fall_high
+    end
   end
 
   * ARRIVAL DIFFERENCE

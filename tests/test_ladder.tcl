@@ -18,15 +18,19 @@ harness::case "an arrival at the find limit still leaves three periods of hold" 
 }
 
 # PARSING
-harness::case "parse reads levels and marks the rest beyond" {
+harness::case "parse reads judged, static and inferred levels" {
     set text [ladder_tests::output {
         "LEVEL 0.780 arrival 1.2e-07 rescue 3e-08 rise 1.8 fall 1.8"
         "LEVEL 0.760 beyond"
+        "LEVEL 0.740 static rise 1.8 fall 0"
+        "LEVEL 0.720 inferred"
     }]
-    set result [ladder::parse $text {0.780 0.760 0.740}]
+    set result [ladder::parse $text {0.780 0.760 0.740 0.720}]
     harness::assert {[dict get $result reference] == 9e-08} "reference [dict get $result reference]"
     set levels [dict get $result levels]
-    harness::assert {[dict get $levels 0.740] eq "beyond"} "0.740 is [dict get $levels 0.740]"
+    harness::assert {[dict get $levels 0.760] eq "beyond"} "0.760 is [dict get $levels 0.760]"
+    harness::assert {[dict get $levels 0.740] eq "static 1.8 0"} "0.740 is [dict get $levels 0.740]"
+    harness::assert {[dict get $levels 0.720] eq "inferred"} "0.720 is [dict get $levels 0.720]"
     harness::assert {[lindex [dict get $levels 0.780] 0] == 1.2e-07} "arrival [dict get $levels 0.780]"
 }
 harness::case "parse fails on a missing level" {
@@ -57,11 +61,17 @@ harness::case "a request just under half the supply does not count" {
     harness::assert {![ladder::asked {1e-7 1e-8 0.89 0.89} 1.8]} "0.89 V counted as a request"
     harness::assert {[ladder::asked {1e-7 1e-8 0.91 0.0} 1.8]} "0.91 V not counted"
 }
-harness::case "judge counts failures, judged and beyond levels" {
-    set results [dict create 0.780 {1e-7 1e-8 1.8 1.8} 0.760 {2e-7 2e-8 0 0} 0.740 beyond]
+harness::case "judge counts failures, judged, static, beyond and inferred levels" {
+    set results [dict create 0.780 {1e-7 1e-8 1.8 1.8} 0.760 {2e-7 2e-8 0 0} 0.740 beyond \
+        0.720 {static 0 0} 0.700 inferred]
     set verdict [ladder::judge $results 1.8]
-    harness::assert {[dict get $verdict judged] == 2 && [dict get $verdict beyond] == 1} "$verdict"
-    harness::assert {[dict get $verdict failed] eq "0.760"} "failed [dict get $verdict failed]"
+    harness::assert {[dict get $verdict judged] == 3 && [dict get $verdict static] == 1} "$verdict"
+    harness::assert {[dict get $verdict beyond] == 1 && [dict get $verdict inferred] == 1} "$verdict"
+    harness::assert {[dict get $verdict failed] eq "0.760 0.720"} "failed [dict get $verdict failed]"
+}
+harness::case "a static level passes when one sense asks" {
+    harness::assert {[ladder::asked {static 0 1.8} 1.8]} "a static falling request not seen"
+    harness::assert {[ladder::asked {static 1.8 0} 1.8]} "a static rising request not seen"
 }
 
 # BANDS
@@ -92,4 +102,32 @@ harness::case "the deck holds every level and stops each at the find limit" {
     harness::assert {[harness::count {alter vout dc = 0.7[86]0} $text] == 2} "levels missing from the deck"
     harness::assert {[harness::count {stop when time > 7e-06} $text] == 2} "the find limit is not 7 us"
     harness::assert {[harness::count {^\.include "header.spice"$} $text] == 1} "the header is not included"
+}
+harness::case "the fine ladder runs from 0.78 V down to 0.4 V in 2 mV steps" {
+    set saved [list $ladder::step $ladder::bottom]
+    set ladder::step 0.002
+    set ladder::bottom 0.4
+    try {
+        set levels [ladder::levels]
+    } finally {
+        lassign $saved ladder::step ladder::bottom
+    }
+    harness::assert {[llength $levels] == 191} "[llength $levels] levels"
+    harness::assert {[lindex $levels end] eq "0.400"} "ends at [lindex $levels end]"
+}
+harness::case "a garbled ladder step fails" {
+    set saved $ladder::step
+    set ladder::step abc
+    try {
+        set failed [catch {ladder::levels} message]
+    } finally {
+        set ladder::step $saved
+    }
+    harness::assert {$failed} "a garbled step passed"
+}
+harness::case "a deck without the reference race passes only where none is needed" {
+    set text "LEVEL 0.810 arrival 9e-08 rescue 2e-08 rise 0 fall 0"
+    harness::assert {[catch {ladder::parse $text {0.810}}]} "a missing reference passed"
+    set result [ladder::parse $text {0.810} 0]
+    harness::assert {[lindex [dict get [dict get $result levels] 0.810] 2] == 0} "the level was not read"
 }

@@ -8,7 +8,16 @@ namespace eval ladder {
     variable judged_periods 1
     variable step 0.02
     variable top 0.78
+    variable bottom 0.0
     variable overshoot {0.81 0.85 0.90}
+
+    # The fine ladder outside CI sets another step and bottom.
+    if {[info exists ::env(LADDER_STEP)]} {
+        set step $::env(LADDER_STEP)
+    }
+    if {[info exists ::env(LADDER_BOTTOM)]} {
+        set bottom $::env(LADDER_BOTTOM)
+    }
 }
 
 # LEVELS
@@ -18,8 +27,12 @@ namespace eval ladder {
 proc ladder::levels {} {
     variable step
     variable top
+    variable bottom
+    if {![string is double -strict $step] || $step <= 0 || ![string is double -strict $bottom] || $bottom < 0 || $bottom > $top} {
+        error "ladder: a step above 0 and a bottom from 0 to $top V are needed, got $step and $bottom"
+    }
     set levels {}
-    for {set index [expr {round($top / $step)}]} {$index >= 0} {incr index -1} {
+    for {set index [expr {round($top / $step)}]} {$index * $step >= $bottom - 1e-9} {incr index -1} {
         lappend levels [format %.3f [expr {$index * $step}]]
     }
     return $levels
@@ -38,36 +51,42 @@ proc ladder::find_limit {} {
 
 # DECK
 
+# Each level runs until stage 32 of the output line arrives at its pin, or
+# until the find limit. An arrival is held for two more periods and the
+# next one is judged. Without one, a line whose pins never moved is static:
+# the comparator sees the same inputs in every race, so the last whole
+# period of the window is judged, and every lower level, which only moves
+# less, is inferred from it. A line whose pins moved without reaching
+# stage 32 is beyond the limit and is left to the fine ladder.
 proc ladder::deck {header netlist levels} {
     variable period
     variable first_edge
     variable hold_limit
     variable settle_periods
     set half [expr {$period / 2}]
+    set pins {pout_r1 pout_f1 pout_r2 pout_f2 pout_r3 pout_f3}
     set lines [list "* alias ladder of the comparator" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "Vin vin 0 {vdd}" "Vref vref 0 0.8" "Vout vout 0 DC 0.8" \
         "Vclk clk 0 PULSE(0 {vdd} $first_edge 0.1n 0.1n [expr {$half - 0.1e-9}] $period)" \
         "Xdut clk vref vout vin 0 vop1 vop2 rescue strobe comparator" \
         "Cvop1 vop1 0 5f" "Cvop2 vop2 0 5f" "Cstrobe strobe 0 5f" \
-        ".control" "let beyond = 0" "let tref = 0"]
+        "* every level lies 20 mV or more from a threshold, so device bypass may save" \
+        "* its third of the time" \
+        ".option bypass=1 klu" \
+        ".control" "let static = 0" "let tref = 0" "let moved = 0"]
     set find [format %g [expr {[find_limit] + $first_edge}]]
+    set last [format %g [expr {$first_edge + (floor([find_limit] / $period) - 1) * $period}]]
     set first 1
     foreach level $levels {
-        lappend lines "if beyond = 0" \
+        lappend lines "if static = 0" \
             "  alter vout dc = $level" \
             "  delete all" \
             "  stop when v(xdut.pout_r1) < 0.4" \
             "  stop when time > $find" \
             "  tran 0.1n $hold_limit 0 10n" \
-            "  let stopped = time\[length(time) - 1\]"
-        if {$first} {
-            lappend lines "  meas tran tref when v(xdut.pref_r1)=0.4 fall=1 from=$first_edge" \
-                "  let tref = tref - $first_edge" \
-                "  echo \"REFERENCE \$&tref\""
-            set first 0
-        }
-        lappend lines "  if stopped < $find" \
+            "  let stopped = time\[length(time) - 1\]" \
+            "  if stopped < $find" \
             "    let arrival = stopped - $first_edge" \
             "    let edges = ceil((arrival + $settle_periods * $period) / $period)" \
             "    let judged = $first_edge + edges * $period" \
@@ -75,6 +94,10 @@ proc ladder::deck {header netlist levels} {
             "    delete all" \
             "    stop when time > \$&hold" \
             "    resume" \
+            {*}[expr {$first ? [list \
+                "    meas tran tref when v(xdut.pref_r1)=0.4 fall=1 from=$first_edge" \
+                "    let tref = tref - $first_edge" \
+                "    echo \"REFERENCE \$&tref\""] : {}}] \
             "    let rise_at = judged + [expr {$half - 50e-9}]" \
             "    let fall_at = judged + [expr {$period - 50e-9}]" \
             "    meas tran ask_rise find v(vop1) at=\$&rise_at" \
@@ -83,10 +106,24 @@ proc ladder::deck {header netlist levels} {
             "    let rescue_arrival = rescue_arrival - $first_edge" \
             "    echo \"LEVEL $level arrival \$&arrival rescue \$&rescue_arrival rise \$&ask_rise fall \$&ask_fall\"" \
             "  else" \
-            "    let beyond = 1" \
-            "    echo \"LEVEL $level beyond\"" \
+            "    let moved = 0"
+        foreach pin $pins {
+            lappend lines "    meas tran least_$pin min v(xdut.$pin) from=$first_edge to=$find" \
+                "    let moved = moved | (least_$pin lt 0.4)"
+        }
+        lappend lines "    if moved" \
+            "      echo \"LEVEL $level beyond\"" \
+            "    else" \
+            "      let static = 1" \
+            "      meas tran ask_rise find v(vop1) at=[format %g [expr {$last + $half - 50e-9}]]" \
+            "      meas tran ask_fall find v(vop1) at=[format %g [expr {$last + $period - 50e-9}]]" \
+            "      echo \"LEVEL $level static rise \$&ask_rise fall \$&ask_fall\"" \
+            "    end" \
             "  end" \
+            "else" \
+            "  echo \"LEVEL $level inferred\"" \
             "end"
+        set first 0
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
@@ -95,9 +132,9 @@ proc ladder::deck {header netlist levels} {
 # RESULTS
 
 # Returns a dict: reference (the reference race in s) and levels, a dict of
-# level to {arrival rescue rise fall} or to "beyond". Anything unreadable
-# is an error, never a silent pass.
-proc ladder::parse {text levels} {
+# level to {arrival rescue rise fall}, {static rise fall}, "beyond" or
+# "inferred". Anything unreadable is an error, never a silent pass.
+proc ladder::parse {text levels {need_reference 1}} {
     set found [dict create]
     set reference {}
     foreach line [split $text \n] {
@@ -106,8 +143,15 @@ proc ladder::parse {text levels} {
                 error "ladder: unreadable reference race '$value'"
             }
             set reference $value
-        } elseif {[regexp {^LEVEL (\S+) beyond$} $line - level]} {
-            dict set found $level beyond
+        } elseif {[regexp {^LEVEL (\S+) (beyond|inferred)$} $line - level state]} {
+            dict set found $level $state
+        } elseif {[regexp {^LEVEL (\S+) static rise (\S+) fall (\S+)$} $line - level rise fall]} {
+            foreach value [list $rise $fall] {
+                if {![string is double -strict $value]} {
+                    error "ladder: unreadable value '$value' at $level V"
+                }
+            }
+            dict set found $level [list static $rise $fall]
         } elseif {[regexp {^LEVEL (\S+) arrival (\S+) rescue (\S+) rise (\S+) fall (\S+)$} $line - level arrival rescue rise fall]} {
             foreach value [list $arrival $rescue $rise $fall] {
                 if {![string is double -strict $value]} {
@@ -119,25 +163,15 @@ proc ladder::parse {text levels} {
             error "ladder: unreadable line '$line'"
         }
     }
-    if {$reference eq {} || $reference <= 0} {
+    if {$need_reference && ($reference eq {} || $reference <= 0)} {
         error "ladder: no reference race was printed"
     }
-
-    # Every level up to the first beyond one must have a line; the rest
-    # are beyond by the ordering of the ladder.
-    set seen_beyond 0
     set results [dict create]
     foreach level $levels {
-        if {$seen_beyond} {
-            dict set results $level beyond
-        } elseif {![dict exists $found $level]} {
+        if {![dict exists $found $level]} {
             error "ladder: no result for $level V"
-        } else {
-            dict set results $level [dict get $found $level]
-            if {[dict get $found $level] eq "beyond"} {
-                set seen_beyond 1
-            }
         }
+        dict set results $level [dict get $found $level]
     }
     return [dict create reference $reference levels $results]
 }
@@ -152,7 +186,7 @@ proc ladder::bands {results reference which} {
     variable period
     set points {}
     dict for {level result} $results {
-        if {$result ne "beyond"} {
+        if {[llength $result] == 4} {
             lappend points [list $level [lindex $result [expr {$which eq "rescue" ? 1 : 0}]]]
         }
     }
@@ -178,30 +212,37 @@ proc ladder::bands {results reference which} {
 
 # A level fails when neither race of its judged period asked for charge.
 proc ladder::asked {result supply} {
-    lassign $result - - rise fall
+    lassign [lrange $result end-1 end] rise fall
     return [expr {$rise > $supply / 2 || $fall > $supply / 2}]
 }
 
 proc ladder::judge {results supply} {
     set judged 0
+    set static 0
     set beyond 0
+    set inferred 0
     set failed {}
     dict for {level result} $results {
-        if {$result eq "beyond"} {
-            incr beyond
-        } else {
-            incr judged
-            if {![asked $result $supply]} {
-                lappend failed $level
+        switch -- [lindex $result 0] {
+            beyond { incr beyond }
+            inferred { incr inferred }
+            default {
+                incr judged
+                if {[lindex $result 0] eq "static"} {
+                    incr static
+                }
+                if {![asked $result $supply]} {
+                    lappend failed $level
+                }
             }
         }
     }
-    return [dict create judged $judged beyond $beyond failed $failed]
+    return [dict create judged $judged static $static beyond $beyond inferred $inferred failed $failed]
 }
 
 # RUN
 
-proc ladder::simulate {folder name header netlist levels} {
+proc ladder::simulate {folder name header netlist levels {need_reference 1}} {
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel [deck $header $netlist $levels]
@@ -218,7 +259,7 @@ proc ladder::simulate {folder name header netlist levels} {
             error "ladder: ngspice reported '$line' on $name, see $log"
         }
     }
-    return [parse $text $levels]
+    return [parse $text $levels $need_reference]
 }
 
 proc ladder::main {} {
@@ -236,7 +277,7 @@ proc ladder::main {} {
 
     # MAIN LADDER AND OVERSHOOT LEVELS
     set main [simulate $folder ladder $header $netlist [levels]]
-    set above [simulate $folder overshoot $header $netlist $overshoot]
+    set above [simulate $folder overshoot $header $netlist $overshoot 0]
     set reference [dict get $main reference]
 
     # BAND POINTS
@@ -245,7 +286,7 @@ proc ladder::main {} {
         [bands [dict get $main levels] $reference rescue]]]
     set band_results [dict create]
     if {[llength $band_levels] > 0} {
-        set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels]]
+        set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels] 0]
         set band_results [dict get $bands levels]
     }
 
@@ -253,13 +294,15 @@ proc ladder::main {} {
     set ladder [judge [dict merge [dict get $main levels] $band_results] $supply]
     set requests 0
     dict for {level result} [dict get $above levels] {
-        if {$result eq "beyond" || [asked $result $supply]} {
+        if {[lindex $result 0] in {beyond inferred} || [asked $result $supply]} {
             incr requests
         }
     }
     puts "alias_levels = [llength [dict get $ladder failed]]"
     puts "alias_judged = [dict get $ladder judged]"
+    puts "alias_static = [dict get $ladder static]"
     puts "alias_beyond = [dict get $ladder beyond]"
+    puts "alias_inferred = [dict get $ladder inferred]"
     puts "alias_hold_limit_us = [expr {$hold_limit * 1e6}]"
     puts "alias_band_points = [llength $band_levels]"
     puts "overshoot_requests = $requests"
