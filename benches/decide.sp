@@ -38,6 +38,8 @@ let time_rise_3 = 0
 let time_fall_3 = 0
 let strobe_margin = 1000
 let supply = 0
+let vin_idle = 0
+let vref_idle = 0
 let runs = 24
 let high = 0
 let above_rise = 0
@@ -65,6 +67,16 @@ let threshold_rise_1 = threshold_rise
 let threshold_fall_1 = threshold_fall
 meas tran vin_now find v(vin) at=5n
 let supply = vin_now
+
+* SUPPLY CURRENTS BETWEEN RACES
+* After the falling race the rising arbiters sit in reset, and after the
+* rising race the falling ones; the larger mean of the two idle windows counts.
+meas tran vin_after_rise avg i(vin) from=200n to=285n
+meas tran vin_after_fall avg i(vin) from=500n to=595n
+meas tran vref_after_rise avg i(vref) from=200n to=285n
+meas tran vref_after_fall avg i(vref) from=500n to=595n
+let vin_idle = -1e6 * ((vin_after_rise lt vin_after_fall) * vin_after_rise + (vin_after_rise ge vin_after_fall) * vin_after_fall)
+let vref_idle = -1e6 * ((vref_after_rise lt vref_after_fall) * vref_after_rise + (vref_after_rise ge vref_after_fall) * vref_after_fall)
 
 * VOP2
 set out = vop2
@@ -203,6 +215,9 @@ if ok
   let decision_ns = vecmax(times)
   let strobe_margin_ns = strobe_margin
   print decision_ns strobe_margin_ns
+  let comp_vin_idle_ua = vin_idle
+  let comp_vref_idle_ua = vref_idle
+  print comp_vin_idle_ua comp_vref_idle_ua
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review of sc2to1
 =======================
 
-The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
+The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). A second round after the extracted delay line redid the comparator and start-up sections (R14 to R18), and the change of the race flip-flops to arbiters had a review of its own (R19 to R25). Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
 
 Findings
 --------
@@ -80,3 +80,67 @@ Findings
      - high
      - Light, step and idle start from alternating slice phases, so that each two-slice decision has one toggle each way, and use windows of whole decisions corrected for stored charge. One window is checked against a full cycle outside CI.
      - The light, step and idle benches (pending: monocap:bench:light, step, idle) and the full-cycle check (pending: monocap:study:window_check). The changed window definition gets its own design review before the benches are written.
+   * - R14
+     - With the extracted line, tap 24 gives a VOP2 margin of about 19 mV at ss_cold, under the 30 mV that R1 needs. The rescue at stage 4 fires only below about 0.666 V at ss_cold, so the first alias band of VOP1 (0.674 to 0.698 V) has no rescue, and four forced start-up decisions end at or inside that band.
+     - high
+     - VOP2 at stage 20, rescue at stage 8 for the rising race and 7 for the falling race, and a budget of 120 ns from the CLK edge to the level-shifted outputs.
+     - The project rows comp_vop2_margin (at least 30 mV at every corner), comp_alias and comp_decision (at most 120 ns), benches decide and ladder.
+   * - R15
+     - The rescue tap aliases too, at four times lower line speed. By extrapolation its bands meet VOP1 bands near 0.613 to 0.626 V at ss_cold and 0.45 V at tt, where neither decision asks for charge, so an overload that drags VOUT there can leave the converter stalled.
+     - medium
+     - Points in the middle of each predicted band of stage 32 and of the rescue tap join the CI ladder, and a ladder in 2 mV steps from 0.4 to 0.78 V runs outside CI. A band that remains is listed with its range; a second rescue tap is the answer held in reserve.
+     - The band points of bench ladder, and make ladder-fine (pending: monocap:study:fine_ladder).
+   * - R16
+     - At ss_cold and 0.68 V with the rescue removed, the first race of each sense starts from a static line and reads "not arrived", so a level held long enough showed a request although later periods stall. The 20 mV steps also miss the predicted deep bands.
+     - high
+     - Each level is judged only after its own stage-32 arrival (from the first edge of the same run) plus two periods, on the next whole period; band points are added; a planted fault cuts the rescue flag.
+     - The project row comp_alias (bench ladder) and the fault rescue_cut.
+   * - R17
+     - Sixteen forced start-up decisions end at 0.898 V with no load, and the charge above 0.824 V takes over 200 us to decay with only the array on VOUT.
+     - medium
+     - Six forced decisions, which end near 0.81 V with no load and 0.76 V at 100 uA and cap-low, above the rescue threshold.
+     - The sequencer bench and the sram bench start-up (pending: monocap:cell:sequencer, monocap:bench:sram).
+   * - R18
+     - With VOUT 5 mV below VREF only VOP1 changes, because VOP2 flips 34 to 117 mV lower, so the paths of VOP2 and the rescue were never timed against the budget.
+     - medium
+     - Each output is timed at its own threshold less 5 mV, after a race that decided the other way, for both edge senses; the largest is reported.
+     - The project row comp_decision (bench decide).
+   * - R19
+     - A cross-coupled NOR arbiter held in reset has both outputs low. With the level shifter fed from both outputs, both of its input nfets are on against the pfet loads for about half of every period, which a schematic check put at 14 to 23 uA from VIN per shifter, far past row 6.
+     - high
+     - Each level shifter takes the request and its inverse from the requesting side of its arbiter (two rinv in series); the other side drives a dummy pin so that both arbiter outputs see one gate.
+     - The project row comp_vin_idle on bench decide, and idle.iin_noload_ua once the converter exists (pending: bench idle).
+   * - R20
+     - The latch window is timed from sel and not from the arbiters. Near the threshold at ss_cold an arbiter that resolves late can move the latch input after the window closes, and STROBE rose at the same instant, leaving the sequencer no setup time.
+     - medium
+     - STROBE rises two VIN inverters after the latches close; near-threshold metastability is accepted as the comparator's own, and the setup of STROBE is a measured figure.
+     - The project row comp_strobe (bench decide).
+   * - R21
+     - Read off the plan's table, bands with no request at all lie near 0.6125 to 0.6165 V at ss_cold and 0.4165 to 0.4225 V at tt; the 20 mV ladder lands on the tt band but steps over the ss_cold one.
+     - medium
+     - The ladder adds points in the middle of every predicted band from the arrival curve it measures, and the fine ladder steps by 2 mV.
+     - Bench ladder (band points) and make ladder-fine.
+   * - R22
+     - The pins, arbiters and race-done chain now draw from VREF; a schematic model put 4.0 uA at ff_hot.
+     - low
+     - The VREF current of the comparator is printed beside the VIN current by bench decide and counted in both efficiency figures.
+     - comp_vref_idle_ua on bench decide; eff_100u and eff_100u_count (pending: bench heavy).
+   * - R23
+     - The decision time is measured only for outputs that assert; the slower way, a rising race that must decide "no", is not timed.
+     - low
+     - None to the design; STROBE's setup covers whichever way the outputs move, because it is measured on every timing run.
+     - Listed as not measured in doc/comparator.rst.
+   * - R24
+     - The 0.4 ns stage delay of the pulse generator was assumed.
+     - low
+     - The window's effect is measured as STROBE setup.
+     - The project row comp_strobe.
+   * - R25
+     - The time budget had no entry for the decide and ladder benches.
+     - low
+     - Their CPU time is measured and reported in doc/comparator.rst.
+     - The CI log's per-step times.
+
+The review of R19 to R25 worked from the specification and the changed plan only. Its copy of the plan lacked the unchanged section on start-up and slow output lines, through an error in cutting the changed text out, so its start-up findings (in R21) rest on the rest of the plan.
+
+The figures of R10 and R13 are reproduced by ``python3 tools/bank_study.py --study ../shared/studies/pfm_bank.py offset`` and ``... window``, which read the shared behavioural study by hand and are not run in CI.

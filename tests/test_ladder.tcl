@@ -131,3 +131,25 @@ harness::case "a deck without the reference race passes only where none is neede
     set result [ladder::parse $text {0.810} 0]
     harness::assert {[lindex [dict get [dict get $result levels] 0.810] 2] == 0} "the level was not read"
 }
+# At VOUT 0.46 V (tt) the rescue pin of the VOUT line never fell below
+# 0.4 V: its VREF-powered inverter sees a 0.46 V input and stops at a
+# ratioed level. The deck prints "rescue none" there.
+harness::case "a rescue pin that never fell is read as none and gives no band point" {
+    set text [ladder_tests::output {
+        "LEVEL 0.480 arrival 2e-06 rescue 5e-07 rise 1.8 fall 1.8"
+        "LEVEL 0.460 arrival 4e-06 rescue none rise 1.8 fall 1.8"
+    }]
+    set levels [dict get [ladder::parse $text {0.480 0.460}] levels]
+    harness::assert {[lindex [dict get $levels 0.460] 1] eq "none"} "0.460 is [dict get $levels 0.460]"
+    harness::assert {[ladder::asked [dict get $levels 0.460] 1.8]} "the request at 0.460 V was lost"
+    harness::assert {[llength [ladder::bands $levels 9e-8 rescue]] == 0} "a band point came from none"
+}
+harness::case "a garbled rescue value fails" {
+    set text [ladder_tests::output {"LEVEL 0.460 arrival 4e-06 rescue nan rise 1.8 fall 1.8"}]
+    harness::assert {[catch {ladder::parse $text {0.460}}]} "a garbled rescue value passed"
+}
+harness::case "the deck measures the rescue pin only where it fell" {
+    set text [ladder::deck header.spice cells.spice {0.780}]
+    harness::assert {[harness::count {meas tran rescue_least min v\(xdut.pout_r3\)} $text] == 1} "no least rescue pin level"
+    harness::assert {[harness::count {rescue none} $text] == 1} "no none branch"
+}

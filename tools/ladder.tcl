@@ -102,9 +102,14 @@ proc ladder::deck {header netlist levels} {
             "    let fall_at = judged + [expr {$period - 50e-9}]" \
             "    meas tran ask_rise find v(vop1) at=\$&rise_at" \
             "    meas tran ask_fall find v(vop1) at=\$&fall_at" \
-            "    meas tran rescue_arrival when v(xdut.pout_r3)=0.4 fall=1 from=$first_edge" \
-            "    let rescue_arrival = rescue_arrival - $first_edge" \
-            "    echo \"LEVEL $level arrival \$&arrival rescue \$&rescue_arrival rise \$&ask_rise fall \$&ask_fall\"" \
+            "    meas tran rescue_least min v(xdut.pout_r3) from=$first_edge to=\$&hold" \
+            "    if rescue_least < 0.4" \
+            "      meas tran rescue_arrival when v(xdut.pout_r3)=0.4 fall=1 from=$first_edge" \
+            "      let rescue_arrival = rescue_arrival - $first_edge" \
+            "      echo \"LEVEL $level arrival \$&arrival rescue \$&rescue_arrival rise \$&ask_rise fall \$&ask_fall\"" \
+            "    else" \
+            "      echo \"LEVEL $level arrival \$&arrival rescue none rise \$&ask_rise fall \$&ask_fall\"" \
+            "    end" \
             "  else" \
             "    let moved = 0"
         foreach pin $pins {
@@ -131,6 +136,12 @@ proc ladder::deck {header netlist levels} {
 
 # RESULTS
 
+# A printed figure: a finite decimal number. Tcl would also take NaN and
+# Inf, which ngspice prints for a broken measurement.
+proc ladder::number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # Returns a dict: reference (the reference race in s) and levels, a dict of
 # level to {arrival rescue rise fall}, {static rise fall}, "beyond" or
 # "inferred". Anything unreadable is an error, never a silent pass.
@@ -139,7 +150,7 @@ proc ladder::parse {text levels {need_reference 1}} {
     set reference {}
     foreach line [split $text \n] {
         if {[regexp {^REFERENCE (\S+)$} $line - value]} {
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "ladder: unreadable reference race '$value'"
             }
             set reference $value
@@ -147,16 +158,19 @@ proc ladder::parse {text levels {need_reference 1}} {
             dict set found $level $state
         } elseif {[regexp {^LEVEL (\S+) static rise (\S+) fall (\S+)$} $line - level rise fall]} {
             foreach value [list $rise $fall] {
-                if {![string is double -strict $value]} {
+                if {![number $value]} {
                     error "ladder: unreadable value '$value' at $level V"
                 }
             }
             dict set found $level [list static $rise $fall]
         } elseif {[regexp {^LEVEL (\S+) arrival (\S+) rescue (\S+) rise (\S+) fall (\S+)$} $line - level arrival rescue rise fall]} {
-            foreach value [list $arrival $rescue $rise $fall] {
-                if {![string is double -strict $value]} {
+            foreach value [list $arrival $rise $fall] {
+                if {![number $value]} {
                     error "ladder: unreadable value '$value' at $level V"
                 }
+            }
+            if {$rescue ne "none" && ![number $rescue]} {
+                error "ladder: unreadable value '$rescue' at $level V"
             }
             dict set found $level [list $arrival $rescue $rise $fall]
         } elseif {[string match LEVEL* $line]} {
@@ -186,8 +200,13 @@ proc ladder::bands {results reference which} {
     variable period
     set points {}
     dict for {level result} $results {
+        # A rescue pin that never fell below 0.4 V in the held window
+        # ("none") gives no point.
         if {[llength $result] == 4} {
-            lappend points [list $level [lindex $result [expr {$which eq "rescue" ? 1 : 0}]]]
+            set time [lindex $result [expr {$which eq "rescue" ? 1 : 0}]]
+            if {$time ne "none"} {
+                lappend points [list $level $time]
+            }
         }
     }
     set points [lsort -real -index 0 $points]

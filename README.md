@@ -16,7 +16,7 @@ Run the tests:
 
 Only the last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The release is cut only when that list is empty.
 
-Other targets: `make gds` builds into build/ (never committed), `make lvs` and `make pex` run those checks alone.
+Other targets: `make gds` builds into build/ (never committed), `make lvs` and `make pex` run those checks alone, `make check-rings` checks the guard ring of every delay-line pair in the built GDS, `make mc RUNS=200` runs the comparator threshold over that many fixed-seed mismatch samples and prints its statistics, and `make ladder-fine` runs the comparator's alias ladder in 2 mV steps from 0.4 to 0.78 V at the three corners (both outside CI).
 
 ## Using the library
 
@@ -24,6 +24,8 @@ Other targets: `make gds` builds into build/ (never committed), `make lvs` and `
     % source monocap.tcl
     % monocap::delay_line dl32 -stages 32 -stack 2 -tap 24
     % monocap::mim_array cfly_demo -rows 6 -cols 6 -unit 10 -dummies 1
+    % monocap::pair dlpair -style interdigitated -guard pring
+    % monocap::comparator comparator
 
 Each command writes NAME.mag and NAME.spice in the current directory. A refused argument stops with a message that names it and its allowed range, and leaves no cell behind.
 
@@ -31,6 +33,8 @@ Each command writes NAME.mag and NAME.spice in the current directory. A refused 
 |---|---|
 | monocap::delay_line NAME -stages N -stack S -tap T | N abutted sinv stages (2 to 256, stack 2), ports IN OUT TAP VDD VSS, TAP at the output of stage T (1 to N-1, since stage N drives OUT) |
 | monocap::mim_array NAME -rows R -cols C -unit U -dummies D | R x C MiM units of U um (1 to 64 each way, U = 10) with a ring of D dummy units (0 to 4), ports TOP BOT |
+| monocap::pair NAME -style interdigitated -guard pring ?-stages N? ?-rescue R? ?-tap T? ?-loads none\|pins? | two lines of N sinv stages (4 to 256, default 32), the reference line on VREF above the output line on VOUT, stage i of each side by side, in one closed p+ guard ring; taps at stages R - 1 and R (R even, default 8) and T (default 20). With -loads pins the comparator's pin inverters sit on every tap in equal number on both lines, and T must be at least R + 2 |
+| monocap::comparator NAME ?-stages N? ?-rescue R? ?-tap T? | the delay-line comparator with its pair NAME_pair, ports CLK VREF VOUT VIN VSS VOP1 VOP2 RESCUE STROBE (doc/comparator.rst) |
 
 ## Tools
 
@@ -41,10 +45,11 @@ Each command writes NAME.mag and NAME.spice in the current directory. A refused 
 | netgen | 1.5.321 | LVS (through signoff) |
 | ngspice | 45 | benches |
 | KLayout | 0.30.8 | DRC (through signoff) |
-| tclsh | 8.6.16, with tcllib | tests |
+| tclsh | 8.6.16, with tcllib | tests, the alias ladder and the Monte Carlo statistics |
+| Python with klayout | $PYTHON_EXE, klayout 0.30.12 | the guard-ring check |
 | sky130A | in $PDK_ROOT | the process |
 
-tools/setup.sh installs the Debian packages that are used (make, tcl8.6, coreutils) and stops if a tool that ships with the machine is missing. `make setup` runs the same script once make is installed.
+tools/setup.sh installs the Debian packages that are used (make, tcl8.6, coreutils) and stops if a tool that ships with the machine is missing, or if $PYTHON_EXE cannot import klayout. `make setup` runs the same script once make is installed.
 
 ## Layout of the repository
 
@@ -57,6 +62,6 @@ tools/setup.sh installs the Debian packages that are used (make, tcl8.6, coreuti
 | benches/ | ngspice decks |
 | models/ | Verilog-A model (not written yet) |
 | views/ | xschem symbols and LEF (not drawn yet) |
-| tools/ | build and set-up scripts |
+| tools/ | build and set-up scripts, the guard-ring check, the alias ladder, the Monte Carlo statistics and the behavioural bank study behind design review R10 and R13 |
 | tests/ | tclsh test runner; test inputs in cases/, files from elsewhere in fixtures/, planted faults in faults/ |
-| doc/ | design notes and the design review |
+| doc/ | design notes (delay line, comparator) and the design review |
