@@ -59,7 +59,7 @@ let high = 0.9 * supply
 let half = 0.5 * supply
 meas tran launched when v(xdut.launch)=$&half rise=1 from=300n
 meas tran raced when v(xdut.xpair_r_end)=0.4 rise=1 from=300n
-meas tran pinned when v(xdut.s1)=0.4 fall=1 from=300n
+meas tran pinned when v(xdut.done_r)=0.4 fall=1 from=300n
 meas tran shifted when v(xdut.sel)=$&half rise=1 from=300n
 meas tran opened when v(xdut.open)=$&half rise=1 from=300n
 meas tran asked when v(vop1)=$&high rise=1 from=300n

@@ -3,12 +3,12 @@ comp: threshold of VOP1 against VREF for each edge sense, bracketed to 0.5 mV
 * SUPPLIES
 Vin vin 0 {vdd}
 Vref vref 0 0.8
-* VOUT for the rising race until 290 ns, then for the falling race
-Vout vout 0 PULSE(0.8 0.8 290n 1n 1n 10u 20u)
+* VOUT for the rising race until 150 ns, then for the falling race
+Vout vout 0 PULSE(0.8 0.8 150n 1n 1n 10u 20u)
 
 * CLOCK
-* rising edge at 10 ns, falling edge at 300 ns
-Vclk clk 0 PULSE(0 {vdd} 10n 0.1n 0.1n 290n 10u)
+* rising edge at 10 ns, falling edge at 160 ns (race_gap below)
+Vclk clk 0 PULSE(0 {vdd} 10n 0.1n 0.1n 150n 10u)
 
 Xdut clk vref vout vin 0 vop1 vop2 rescue strobe comparator
 
@@ -26,6 +26,9 @@ set ref_rise = xdut.pref_r1
 set out_rise = xdut.pout_r1
 set ref_fall = xdut.pref_f1
 set out_fall = xdut.pout_f1
+* A decision at ss_cold is latched near 125 ns after its edge, so 150 ns
+* between the edges leaves both races room and halves the time simulated.
+let race_gap = 150e-9
 let start = 0
 let spread = 4
 let runs = 24

@@ -9,6 +9,14 @@
 * asks for charge raises the request side (low), one that does not lowers
 * the other side (high). A search that would take VOUT - VREF beyond reach
 * (mV) gives up on that sense.
+* times of the two races, from the bench's race_gap: the clock rises at
+* 10 ns and falls race_gap later, VOUT steps 10 ns before the falling edge,
+* and each decision is read 5 ns before the next event
+let vout_step = race_gap
+let first_read = race_gap - 5e-9
+let second_edge = race_gap + 10e-9
+let second_read = 2 * race_gap + 5e-9
+let stop_at = 2 * race_gap + 10e-9
 let far = 1000
 let reach = 600
 let rise_low = -far
@@ -27,6 +35,8 @@ let gain_rise = 0
 let gain_fall = 0
 let rise_guess = 0
 let fall_guess = 0
+let rise_lost = 0
+let fall_lost = 0
 let search_runs = 0
 let predicted = 1
 let done = 0
@@ -68,6 +78,7 @@ while search_runs < runs
       end
       if abs(rise_level) > reach
         let rise_high = rise_low
+        let rise_lost = 1
       end
     end
     if fall_high - fall_low > 0.5
@@ -85,6 +96,7 @@ while search_runs < runs
       end
       if abs(fall_level) > reach
         let fall_high = fall_low
+        let fall_lost = 1
       end
     end
     if (rise_high - rise_low le 0.5) & (fall_high - fall_low le 0.5)
@@ -97,37 +109,58 @@ while search_runs < runs
 
   let rise_volts = 0.8 + rise_level / 1000
   let fall_volts = 0.8 + fall_level / 1000
-  alter @vout[pulse] = [ $&rise_volts $&fall_volts 290n 1n 1n 10u 20u ]
-  tran 0.1n 600n 0 5n
+  alter @vout[pulse] = [ $&rise_volts $&fall_volts $&vout_step 1n 1n 10u 20u ]
+  tran 0.1n $&stop_at 0 5n
 
   * DECISIONS
-  meas tran rise_ask find v($out) at=285n
-  meas tran fall_ask find v($out) at=595n
+  meas tran rise_ask find v($out) at=$&first_read
+  meas tran fall_ask find v($out) at=$&second_read
   * A sense whose bracket has closed keeps it; its later runs only
   * accompany the other sense, and near its flip they need not agree.
+  * A decision on the wrong side of the other bound discards that bound,
+  * and the search widens again from the new one, so it ends on a flip
+  * that the later runs agree with.
   if rise_high - rise_low > 0.5
     if rise_ask > 0.9
+      if rise_level >= rise_high
+        let rise_high = far
+        let rise_step = 0.5
+      end
       let rise_low = (rise_level gt rise_low) * rise_level + (rise_level le rise_low) * rise_low
     else
+      if rise_level <= rise_low
+        let rise_low = -far
+        let rise_step = 0.5
+      end
       let rise_high = (rise_level lt rise_high) * rise_level + (rise_level ge rise_high) * rise_high
     end
   end
   if fall_high - fall_low > 0.5
     if fall_ask > 0.9
+      if fall_level >= fall_high
+        let fall_high = far
+        let fall_step = 0.5
+      end
       let fall_low = (fall_level gt fall_low) * fall_level + (fall_level le fall_low) * fall_low
     else
+      if fall_level <= fall_low
+        let fall_low = -far
+        let fall_step = 0.5
+      end
       let fall_high = (fall_level lt fall_high) * fall_level + (fall_level ge fall_high) * fall_high
     end
   end
+
+  echo "search run $&search_runs: rise at $&rise_level mV asks $&rise_ask, fall at $&fall_level mV asks $&fall_ask"
 
   * ARRIVAL DIFFERENCE
   * The pin outputs fall from 0.8 V when their taps arrive, so the area
   * under each one over the race window is 0.8 V times its time before the
   * crossing. Positive means the output line arrived later.
-  meas tran rise_ref integ v($ref_rise) from=10n to=285n
-  meas tran rise_out integ v($out_rise) from=10n to=285n
-  meas tran fall_ref integ v($ref_fall) from=300n to=595n
-  meas tran fall_out integ v($out_fall) from=300n to=595n
+  meas tran rise_ref integ v($ref_rise) from=10n to=$&first_read
+  meas tran rise_out integ v($out_rise) from=10n to=$&first_read
+  meas tran fall_ref integ v($ref_fall) from=$&second_edge to=$&second_read
+  meas tran fall_out integ v($out_fall) from=$&second_edge to=$&second_read
   let rise_delta = (rise_out - rise_ref) / 0.8 * 1e12
   let fall_delta = (fall_out - fall_ref) / 0.8 * 1e12
   if search_runs = 0
@@ -137,9 +170,8 @@ while search_runs < runs
   let search_runs = search_runs + 1
 end
 
-* A bracket that never closed, or closed the wrong way round, is not a
-* threshold.
-let rise_ok = (rise_high - rise_low le 0.5) & (rise_high gt rise_low)
-let fall_ok = (fall_high - fall_low le 0.5) & (fall_high gt fall_low)
+* A bracket that never closed, or gave up beyond reach, is not a threshold.
+let rise_ok = (abs(rise_high - rise_low) le 0.5) & (rise_lost = 0)
+let fall_ok = (abs(fall_high - fall_low) le 0.5) & (fall_lost = 0)
 let threshold_rise = (rise_low + rise_high) / 2
 let threshold_fall = (fall_low + fall_high) / 2

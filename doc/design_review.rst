@@ -1,7 +1,7 @@
 Design review of sc2to1
 =======================
 
-The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). A second round after the extracted delay line redid the comparator and start-up sections (R14 to R18), and the change of the race flip-flops to arbiters had a review of its own (R19 to R25). Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
+The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). A second round after the extracted delay line redid the comparator and start-up sections (R14 to R18), the change of the race flip-flops to arbiters had a review of its own (R19 to R25), and so did the level shifters that take the arbiter outputs directly (R26 to R31). Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
 
 Findings
 --------
@@ -108,7 +108,7 @@ Findings
    * - R19
      - A cross-coupled NOR arbiter held in reset has both outputs low. With the level shifter fed from both outputs, both of its input nfets are on against the pfet loads for about half of every period, which a schematic check put at 14 to 23 uA from VIN per shifter, far past row 6.
      - high
-     - Each level shifter takes the request and its inverse from the requesting side of its arbiter (two rinv in series); the other side drives a dummy pin so that both arbiter outputs see one gate.
+     - Each level shifter takes the request and its inverse from the requesting side of its arbiter (two rinv in series); the other side drives a dummy pin so that both arbiter outputs see one gate. Replaced by the change reviewed in R26 to R31, where the shifter takes both arbiter outputs directly, so both of its input nfets are off in reset.
      - The project row comp_vin_idle on bench decide, and idle.iin_noload_ua once the converter exists (pending: bench idle).
    * - R20
      - The latch window is timed from sel and not from the arbiters. Near the threshold at ss_cold an arbiter that resolves late can move the latch input after the window closes, and STROBE rose at the same instant, leaving the sequencer no setup time.
@@ -128,8 +128,8 @@ Findings
    * - R23
      - The decision time is measured only for outputs that assert; the slower way, a rising race that must decide "no", is not timed.
      - low
-     - None to the design; STROBE's setup covers whichever way the outputs move, because it is measured on every timing run.
-     - Listed as not measured in doc/comparator.rst.
+     - After the change of R26 to R31 both ways flip the level shifter, so bench decide times every output both ways: asserting at its threshold less 5 mV and releasing at its threshold plus 5 mV, each after a race 20 mV the other side.
+     - The project rows comp_decision and comp_strobe (bench decide).
    * - R24
      - The 0.4 ns stage delay of the pulse generator was assumed.
      - low
@@ -140,7 +140,39 @@ Findings
      - low
      - Their CPU time is measured and reported in doc/comparator.rst.
      - The CI log's per-step times.
+   * - R26
+     - Row 4 on the figures from before the change: abs(+1.48) + 3 x 6.2 = 20.1 mV against 20 mV, and the change alters the arbiter's sizes and loads without a new run. A sigma from 30 samples carries about 13% standard error.
+     - high
+     - The threshold is measured again on the extracted comparator over 30 fixed-seed samples, and the contributions to its sigma are split by device group in a schematic study.
+     - spec:comp_threshold (bench comp, 30 samples) and make mc RUNS=200.
+   * - R27
+     - The low internal node of a holding level shifter is held only by leakage. A schematic shifter with 3 fF of coupling from a 1.8 V step moved that node to 0.54 V at ff_hot and then drew 1.4 uA from VIN; started at 0.8 V it drew 20 uA.
+     - medium
+     - Two cross-coupled keeper nfets (nfet_01v8 0.42/1) make the shifter a static latch while both inputs are low.
+     - comp_vin_idle on bench decide, measured after a race of each sense on the extracted comparator, whose wiring carries the coupling. A planted coupling fault was not built.
+   * - R28
+     - Arbiter pfets of 0.84/0.35 leak 852 nA per arbiter in reset at ff_hot (schematic), against 134 nA before the change, about 2.5 uW more over six arbiters.
+     - medium
+     - The arbiter pfets are 0.84/0.5. The review's schematic put its resolution at ss_cold with a 4 ns lead at 1.8 ns, against 0.9 ns at 0.35 um and 2.6 ns for the old cell.
+     - comp_vref_idle_ua on bench decide; eff_10u and eff_100u (pending: benches light and heavy).
+   * - R29
+     - Only a schematic study supported the timing fix. A request after a "no" now has to flip the shifter, and regeneration at ss_cold has a time constant near 6 ns, so the band of VOUT that misses the latch grows as exp(added delay / 6 ns).
+     - medium
+     - The race-done pins of stages 32 and 31 drive the sel shifter directly, without the two rinv of the old chain, and every output is timed both ways on the extracted comparator (R23).
+     - comp_decision, and comp_strobe (STROBE at least 1 ns after the slowest output settles), bench decide at every corner.
+   * - R30
+     - There is no defined DC state. At the operating point the shifters of arbiters in reset settle at balance (both internal nodes near 1.1 to 1.2 V) and stay there through 20 us, drawing up to 18 uA at ff_hot until the first race of their sense.
+     - low
+     - The benches judge currents only after a race of each sense. In the converter the sequencer forces the first six decisions after EN (R17), so the first random decision is not used.
+     - comp_vin_idle on bench decide; the sequencer's start-up case (pending: monocap:cell:sequencer).
+   * - R31
+     - By extrapolation of the ss_cold table the rescue aliases from about 0.634 to 0.609 V. Near 0.633 V about 1 mV gives "no" on all three decisions, and about 9 mV gives VOP2 alone, for which the sequencer has no action. The 20 mV ladder steps over both.
+     - low
+     - The sequencer treats VOP2 alone as a request, and the fine ladder steps by 2 mV.
+     - make ladder-fine (outside CI); the sequencer (pending: monocap:cell:sequencer).
 
 The review of R19 to R25 worked from the specification and the changed plan only. Its copy of the plan lacked the unchanged section on start-up and slow output lines, through an error in cutting the changed text out, so its start-up findings (in R21) rest on the rest of the plan.
+
+The review of R26 to R31 worked from the specification and the changed plan only, with schematic netlists of its own for the arbiter, pin and level shifter (no wiring, no mismatch); the sizes of the shifter's output inverter were its guess. The move of the race-done pins (R29) was made after that review, as its fix, and had no review of its own.
 
 The figures of R10 and R13 are reproduced by ``python3 tools/bank_study.py --study ../shared/studies/pfm_bank.py offset`` and ``... window``, which read the shared behavioural study by hand and are not run in CI.

@@ -61,7 +61,7 @@ namespace eval monocap {
     # and 3 the rescue. Every pin output falls when its tap arrives, so all
     # six arbiters are NOR arbiters.
     proc comparator_vref_row {} {
-        set row {{Xs2 rinv {A s1 Y s2}} {Xs3 rinv {A s2 Y s3}}}
+        set row {}
         foreach sense {r f} {
             foreach decision {1 2 3} {
                 lappend row {*}[arbiter_group $sense $decision]
@@ -70,23 +70,17 @@ namespace eval monocap {
         return $row
     }
 
-    # An arbiter, one load on each output, and the request with its
-    # complement for the level shifter. Both complements come from the side
-    # that requests, because a NOR arbiter held in reset has both outputs
-    # low and would turn on both halves of a shifter fed from both sides.
+    # The level shifter takes both arbiter outputs. In reset both are low,
+    # both shifter inputs are off, and the shifter holds the last decision.
     proc arbiter_group {sense decision} {
         set name $sense$decision
-        set inputs [list A pref_$name B pout_$name YA ya_$name YB yb_$name]
-        return [list [list XA$name rarbn $inputs] \
-            [list Xb$name rinv [list A yb_$name Y ask_$name]] \
-            [list Xc$name dpin [list A ya_$name]] \
-            [list Xd$name rinv [list A ask_$name Y askb_$name]]]
+        return [list [list XA$name rarbn [list A pref_$name B pout_$name YA ya_$name YB yb_$name]]]
     }
 
     proc comparator_vin_row {} {
-        set row {{Xclk clkbuf {A CLK Y launch}} {XLs lshift {A s3 AB s2 Y selb}}}
+        set row {{Xclk clkbuf {A CLK Y launch}} {XLs lshift {A done_r AB done_f Y selb}}}
         foreach name {r1 r2 r3 f1 f2 f3} {
-            lappend row [list XL$name lshift [list A ask_$name AB askb_$name Y high_$name]]
+            lappend row [list XL$name lshift [list A ya_$name AB yb_$name Y high_$name]]
         }
         lappend row {Xsv vinv {A selb Y sel}} \
             {Xm1 vmuxi {A high_f1 B high_r1 S sel Y pick1}} {Xm2 vmuxi {A high_f2 B high_r2 S sel Y pick2}} \
@@ -116,7 +110,7 @@ namespace eval monocap {
     }
 
     proc draw_comparator {command pair pair_outline vref_row vin_row outlines} {
-        set row_height [expr {[dict get [dict get $outlines rinv] top] - [dict get [dict get $outlines rinv] bottom]}]
+        set row_height [expr {[dict get [dict get $outlines rarbn] top] - [dict get [dict get $outlines rarbn] bottom]}]
         set start [comparator_size row_start]
         lassign [row_pins $vref_row $outlines $start] vref_end vref_pins
         lassign [row_pins $vin_row $outlines $start] vin_end vin_pins
@@ -154,24 +148,26 @@ namespace eval monocap {
         }
         foreach pin $vin_pins {
             lassign $pin net x dy
-            if {[dict exists $in_vref $net] || $net eq "launch"} {
+            if {[dict exists $in_vref $net] || $net in [lmap column $columns {lindex $column 0}]} {
                 lappend between [list $net $x $dy above]
             } else {
                 lappend high [list $net $x $dy below]
             }
         }
-        set launch_x {}
+        # A pair net of the VIN row alone rises past the VREF row's end on
+        # one met2 drop into the channel between the rows.
+        set rising {}
         foreach column $columns {
             lassign $column net x y
-            if {$net eq "launch"} {
-                set launch_x $x
+            if {$net eq "launch" || ([dict exists $in_vin $net] && ![dict exists $in_vref $net])} {
+                dict set rising $net 1
                 lappend between [list $net $x 0 below]
+                if {$x > $start - [route_size column] && $x < $vref_end + [route_size column]} {
+                    error "$command: the drop of $net at x [format %.2f [expr {$x * 0.005}]] um runs into the VREF row"
+                }
             } else {
                 lappend low [list $net $x $y below]
             }
-        }
-        if {$launch_x >= $start - [route_size column]} {
-            error "$command: the launch drop at x [format %.2f [expr {$launch_x * 0.005}]] um runs into the rows"
         }
 
         # CHANNEL PLANS
@@ -203,7 +199,7 @@ namespace eval monocap {
         }]
         set between [lmap terminal $between {
             lassign $terminal net x y side
-            if {$net eq "launch" && $side eq "below"} {
+            if {[dict exists $rising $net] && $side eq "below"} {
                 list $net $x [expr {$pair_top + $rise}] $side
             } elseif {$side eq "below"} {
                 list $net $x [expr {$vref_y + $y}] $side

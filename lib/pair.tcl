@@ -204,13 +204,13 @@ namespace eval monocap {
             RISE {ref {{dpin {}}} out {{rinv POUT_R3}}}
             TAP_FALL {ref {{dpin {}}} out {{rinv POUT_F2}}}
             TAP {ref {{dpin {}}} out {{rinv POUT_R2}}}
-            END_FALL {ref {{rinv PREF_F1} {rinv PREF_F2} {rinv PREF_F3}} out {{rinv POUT_F1} {dpin {}} {dpin {}}}}
-            END {ref {{rinv PREF_R1} {rinv PREF_R2} {rinv PREF_R3} {rinv S1}} out {{rinv POUT_R1} {dpin {}} {dpin {}} {dpin {}}}}
+            END_FALL {ref {{rinv PREF_F1} {rinv PREF_F2} {rinv PREF_F3} {rinv DONE_F}} out {{rinv POUT_F1} {dpin {}} {dpin {}} {dpin {}}}}
+            END {ref {{rinv PREF_R1} {rinv PREF_R2} {rinv PREF_R3} {rinv DONE_R}} out {{rinv POUT_R1} {dpin {}} {dpin {}} {dpin {}}}}
         }
     }
 
     proc loaded_pair_ports {} {
-        return {IN PREF_R1 PREF_R2 PREF_R3 S1 PREF_F1 PREF_F2 PREF_F3 POUT_R1 POUT_F1 POUT_R2 POUT_F2 POUT_R3 POUT_F3 VREF VOUT VSS}
+        return {IN PREF_R1 PREF_R2 PREF_R3 DONE_R PREF_F1 PREF_F2 PREF_F3 DONE_F POUT_R1 POUT_F1 POUT_R2 POUT_F2 POUT_R3 POUT_F3 VREF VOUT VSS}
     }
 
     # Each tap of the reference line drives a row of pins above the pair,

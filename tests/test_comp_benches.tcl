@@ -81,6 +81,25 @@ harness::case "comp finds a threshold far outside the first levels" {
     comp_tests::near $figures threshold_rise_mv 40 0.25
     comp_tests::near $figures threshold_fall_mv -60 0.25
 }
+# A stand-in that also asks from its threshold to wobble mV above it, and
+# not in the wobble mV below, flips three times, and the runs 0.25 mV either
+# side of the secant's guess disagree with their order. Any of its flips is
+# a threshold, so the figure lies within the band widened by the resolution.
+harness::case "comp finds a flip where the decisions disagree over 0.5 mV" {
+    set figures [dict get [comp_tests::run comp_wobble comp.sp {rise1 3.1 fall1 -1.2 wobble 0.5}] figures]
+    comp_tests::near $figures threshold_rise_mv 3.1 0.75
+    comp_tests::near $figures threshold_fall_mv -1.2 0.75
+}
+harness::case "comp finds a flip where the decisions disagree over 1.5 mV" {
+    set figures [dict get [comp_tests::run comp_wobble_wide comp.sp {rise1 3.1 fall1 -1.2 wobble 1.5}] figures]
+    comp_tests::near $figures threshold_rise_mv 3.1 1.75
+    comp_tests::near $figures threshold_fall_mv -1.2 1.75
+}
+harness::case "comp prints no threshold for a comparator that asks above it" {
+    set figures [dict get [comp_tests::run comp_upside comp.sp {rise1 2 fall1 2 sense -1}] figures]
+    comp_tests::absent $figures threshold_rise_mv
+    comp_tests::absent $figures threshold_mv
+}
 harness::case "comp prints no threshold for a comparator that never asks" {
     set figures [dict get [comp_tests::run comp_never comp.sp {rise1 -5000 fall1 -5000 pins 0}] figures]
     comp_tests::absent $figures threshold_rise_mv
@@ -109,6 +128,13 @@ harness::case "decide picks the slowest output in the other order" {
         {rise1 0.4 fall1 0.4 rise2 -35 fall2 -37 delay1 44 delay2 30 delay3 38}] figures]
     comp_tests::near $figures vop2_margin_mv 35 0.25
     comp_tests::near $figures decision_ns [expr {44 + $comp_tests::lag}] 0.2
+}
+harness::case "decide times a slow release as the slowest output" {
+    set figures [dict get [comp_tests::run decide_release decide.sp \
+        {rise1 0.4 fall1 0.4 rise2 -37 fall2 -35 delay1 30 delay2 44 delay3 38 release 10 strobe 12}] figures]
+    comp_tests::near $figures decision_ns [expr {54 + $comp_tests::lag}] 0.2
+    comp_tests::near $figures decision_vop1_ns [expr {40 + $comp_tests::lag}] 0.2
+    comp_tests::near $figures strobe_margin_ns 2 0.1
 }
 harness::case "decide prints nothing when an output never asks" {
     set figures [dict get [comp_tests::run decide_never decide.sp {rise3 -5000 fall3 -5000 pins 0}] figures]

@@ -30,6 +30,7 @@ harness::case "every tap carries as many pins on both lines" {
         harness::assert {$reference == $output && $reference > 0} "stage $tap: $reference pins on the reference line, $output on the output line"
     }
     harness::assert {[comparator_tests::pins_on $netlist r_end] == 4} "stage 32 does not carry four pins"
+    harness::assert {[comparator_tests::pins_on $netlist r_end_fall] == 4} "stage 31 does not carry four pins"
     harness::assert {[regexp -line {^Xo31 \S+ o_end_fall VOUT VSS sinv$} $netlist]} "stage 31 of the output line does not drive o_end_fall"
 }
 harness::case "each arbiter compares a reference pin with an output pin" {
@@ -38,9 +39,13 @@ harness::case "each arbiter compares a reference pin with an output pin" {
     foreach decision {r1 r2 r3 f1 f2 f3} {
         harness::assert {[regexp -line "^XA$decision pref_$decision pout_$decision ya_$decision yb_$decision VREF VSS rarbn$" $netlist]} \
             "arbiter $decision is not wired to its pins"
-        harness::assert {[regexp -line "^XL$decision ask_$decision askb_$decision high_$decision VIN VSS lshift$" $netlist]} \
-            "the level shifter of $decision is not fed from one side of its arbiter"
+        harness::assert {[regexp -line "^XL$decision ya_$decision yb_$decision high_$decision VIN VSS lshift$" $netlist]} \
+            "the level shifter of $decision is not fed from both outputs of its arbiter"
+        harness::assert {[harness::count " ya_$decision " $netlist] == 2 && [harness::count " yb_$decision " $netlist] == 2} \
+            "an output of arbiter $decision carries other than the arbiter and one shifter input"
     }
+    harness::assert {[regexp -line {^XLs done_r done_f selb VIN VSS lshift$} $netlist]} \
+        "sel is not shifted from the race-done pins of stages 32 and 31"
 }
 
 # ARGUMENTS

@@ -84,7 +84,7 @@ proc ladder::deck {header netlist levels} {
             "  delete all" \
             "  stop when v(xdut.pout_r1) < 0.4" \
             "  stop when time > $find" \
-            "  tran 0.1n $hold_limit 0 10n" \
+            "  tran 0.1n [expr {$hold_limit + $period}] 0 10n" \
             "  let stopped = time\[length(time) - 1\]" \
             "  if stopped < $find" \
             "    let arrival = stopped - $first_edge" \
