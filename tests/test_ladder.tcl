@@ -98,10 +98,29 @@ harness::case "no band point where no measured level brackets the band" {
 
 # DECK
 harness::case "the deck holds every level and stops each at the find limit" {
-    set text [ladder::deck header.spice cells.spice {0.780 0.760}]
+    set text [ladder::deck header.spice cells.spice {0.780 0.760} 1.8]
     harness::assert {[harness::count {alter vout dc = 0.7[86]0} $text] == 2} "levels missing from the deck"
     harness::assert {[harness::count {stop when time > 7e-06} $text] == 2} "the find limit is not 7 us"
     harness::assert {[harness::count {^\.include "header.spice"$} $text] == 1} "the header is not included"
+}
+harness::case "a deck that stops marks a level failed when neither race asked, below half the supply" {
+    set text [ladder::deck header.spice cells.spice {0.780 0.760} 1.8]
+    harness::assert {[harness::count {if \(ask_rise < 0.9\) & \(ask_fall < 0.9\)} $text] == 4} "no failure test on each judged and static level"
+    harness::assert {[harness::count {echo "LEVEL 0.760 skipped"} $text] == 1} "a level cannot be skipped"
+}
+harness::case "the overshoot deck never stops" {
+    set text [ladder::deck header.spice cells.spice {0.810 0.850} 1.8 0]
+    harness::assert {[harness::count {let failed = 1} $text] == 0} "the overshoot deck can stop"
+}
+harness::case "parse reads skipped levels and judge counts them apart" {
+    set text "REFERENCE 9e-08\nLEVEL 0.780 arrival 9e-08 rescue 2e-08 rise 0 fall 0\nLEVEL 0.760 skipped"
+    set results [dict get [ladder::parse $text {0.780 0.760}] levels]
+    set verdict [ladder::judge $results 1.8]
+    harness::assert {[dict get $verdict skipped] == 1 && [dict get $verdict failed] eq "0.780" && [dict get $verdict judged] == 1} "$verdict"
+}
+harness::case "parse fails on a garbled skipped line" {
+    set text "REFERENCE 9e-08\nLEVEL 0.780 skipped now"
+    harness::assert {[catch {ladder::parse $text {0.780}}]} "a garbled skipped line passed"
 }
 harness::case "the fine ladder runs from 0.78 V down to 0.4 V in 2 mV steps" {
     set saved [list $ladder::step $ladder::bottom]
@@ -149,7 +168,7 @@ harness::case "a garbled rescue value fails" {
     harness::assert {[catch {ladder::parse $text {0.460}}]} "a garbled rescue value passed"
 }
 harness::case "the deck measures the rescue pin only where it fell" {
-    set text [ladder::deck header.spice cells.spice {0.780}]
+    set text [ladder::deck header.spice cells.spice {0.780} 1.8]
     harness::assert {[harness::count {meas tran rescue_least min v\(xdut.pout_r3\)} $text] == 1} "no least rescue pin level"
     harness::assert {[harness::count {rescue none} $text] == 1} "no none branch"
 }

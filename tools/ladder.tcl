@@ -58,7 +58,10 @@ proc ladder::find_limit {} {
 # period of the window is judged, and every lower level, which only moves
 # less, is inferred from it. A line whose pins moved without reaching
 # stage 32 is beyond the limit and is left to the fine ladder.
-proc ladder::deck {header netlist levels} {
+# With stop set, the first level where neither race asked for charge ends
+# the ladder: the row already fails, and every later level prints
+# "skipped" instead of costing a run.
+proc ladder::deck {header netlist levels supply {stop 1}} {
     variable period
     variable first_edge
     variable hold_limit
@@ -74,12 +77,21 @@ proc ladder::deck {header netlist levels} {
         "* every level lies 20 mV or more from a threshold, so device bypass may save" \
         "* its third of the time" \
         ".option bypass=1 klu" \
-        ".control" "let static = 0" "let tref = 0" "let moved = 0"]
+        ".control" "let static = 0" "let tref = 0" "let moved = 0" "let failed = 0"]
+    set half_supply [expr {$supply / 2.0}]
+    # a level that asked in neither race
+    set missed [expr {$stop ? [list \
+        "    if (ask_rise < $half_supply) & (ask_fall < $half_supply)" \
+        "      let failed = 1" \
+        "    end"] : {}}]
     set find [format %g [expr {[find_limit] + $first_edge}]]
     set last [format %g [expr {$first_edge + (floor([find_limit] / $period) - 1) * $period}]]
     set first 1
     foreach level $levels {
-        lappend lines "if static = 0" \
+        lappend lines "if failed = 1" \
+            "  echo \"LEVEL $level skipped\"" \
+            "else" \
+            "if static = 0" \
             "  alter vout dc = $level" \
             "  delete all" \
             "  stop when v(xdut.pout_r1) < 0.4" \
@@ -110,6 +122,7 @@ proc ladder::deck {header netlist levels} {
             "    else" \
             "      echo \"LEVEL $level arrival \$&arrival rescue none rise \$&ask_rise fall \$&ask_fall\"" \
             "    end" \
+            {*}$missed \
             "  else" \
             "    let moved = 0"
         foreach pin $pins {
@@ -123,10 +136,12 @@ proc ladder::deck {header netlist levels} {
             "      meas tran ask_rise find v(vop1) at=[format %g [expr {$last + $half - 50e-9}]]" \
             "      meas tran ask_fall find v(vop1) at=[format %g [expr {$last + $period - 50e-9}]]" \
             "      echo \"LEVEL $level static rise \$&ask_rise fall \$&ask_fall\"" \
+            {*}[string map {"    " "      "} $missed] \
             "    end" \
             "  end" \
             "else" \
             "  echo \"LEVEL $level inferred\"" \
+            "end" \
             "end"
         set first 0
     }
@@ -154,7 +169,7 @@ proc ladder::parse {text levels {need_reference 1}} {
                 error "ladder: unreadable reference race '$value'"
             }
             set reference $value
-        } elseif {[regexp {^LEVEL (\S+) (beyond|inferred)$} $line - level state]} {
+        } elseif {[regexp {^LEVEL (\S+) (beyond|inferred|skipped)$} $line - level state]} {
             dict set found $level $state
         } elseif {[regexp {^LEVEL (\S+) static rise (\S+) fall (\S+)$} $line - level rise fall]} {
             foreach value [list $rise $fall] {
@@ -240,11 +255,13 @@ proc ladder::judge {results supply} {
     set static 0
     set beyond 0
     set inferred 0
+    set skipped 0
     set failed {}
     dict for {level result} $results {
         switch -- [lindex $result 0] {
             beyond { incr beyond }
             inferred { incr inferred }
+            skipped { incr skipped }
             default {
                 incr judged
                 if {[lindex $result 0] eq "static"} {
@@ -256,15 +273,15 @@ proc ladder::judge {results supply} {
             }
         }
     }
-    return [dict create judged $judged static $static beyond $beyond inferred $inferred failed $failed]
+    return [dict create judged $judged static $static beyond $beyond inferred $inferred skipped $skipped failed $failed]
 }
 
 # RUN
 
-proc ladder::simulate {folder name header netlist levels {need_reference 1}} {
+proc ladder::simulate {folder name header netlist levels supply stop {need_reference 1}} {
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
-    puts $channel [deck $header $netlist $levels]
+    puts $channel [deck $header $netlist $levels $supply $stop]
     close $channel
     set log [file join $folder $name.log]
     if {[catch {exec ngspice -b $deck >& $log} message]} {
@@ -295,17 +312,24 @@ proc ladder::main {} {
     set netlist $::env(SIGNOFF_NETLIST)
 
     # MAIN LADDER AND OVERSHOOT LEVELS
-    set main [simulate $folder ladder $header $netlist [levels]]
-    set above [simulate $folder overshoot $header $netlist $overshoot 0]
+    # Above VREF no request is the right answer, so the overshoot levels
+    # never stop early.
+    set main [simulate $folder ladder $header $netlist [levels] $supply 1]
+    set above [simulate $folder overshoot $header $netlist $overshoot $supply 0 0]
     set reference [dict get $main reference]
 
     # BAND POINTS
-    set band_levels [lsort -unique -real [concat \
-        [bands [dict get $main levels] $reference stage32] \
-        [bands [dict get $main levels] $reference rescue]]]
+    # A ladder that stopped at a failing level has failed already, and its
+    # band points are not run.
+    set band_levels {}
     set band_results [dict create]
+    if {[llength [dict get [judge [dict get $main levels] $supply] failed]] == 0} {
+        set band_levels [lsort -unique -real [concat \
+            [bands [dict get $main levels] $reference stage32] \
+            [bands [dict get $main levels] $reference rescue]]]
+    }
     if {[llength $band_levels] > 0} {
-        set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels] 0]
+        set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels] $supply 1 0]
         set band_results [dict get $bands levels]
     }
 
@@ -322,12 +346,16 @@ proc ladder::main {} {
     puts "alias_static = [dict get $ladder static]"
     puts "alias_beyond = [dict get $ladder beyond]"
     puts "alias_inferred = [dict get $ladder inferred]"
+    puts "alias_skipped = [dict get $ladder skipped]"
     puts "alias_hold_limit_us = [expr {$hold_limit * 1e6}]"
     puts "alias_band_points = [llength $band_levels]"
     puts "overshoot_requests = $requests"
     puts "ladder_reference_ns = [format %.3f [expr {$reference * 1e9}]]"
     foreach level [dict get $ladder failed] {
         puts "# no request at $level V"
+    }
+    if {[dict get $ladder skipped] > 0} {
+        puts "# the ladder stopped at its first failing level: [dict get $ladder skipped] lower levels and the band points were not run"
     }
 }
 
