@@ -154,3 +154,188 @@ Tiler
 -----
 
 ``monocap::comparator NAME ?-stages N? ?-rescue R? ?-tap T?`` builds the pair NAME_pair and places it at the bottom, with two rows of leaves above it, the VREF row (the six arbiters) and the VIN row (CLK buffer, seven level shifters and the decision logic). Nets run on met2 drops and met3 trunks in three channels: over the pair, between the rows and over the rows. A pair net of the VIN row alone (the launch node and the race-done pins) rises on one met2 drop past the end of the VREF row. The netlist is written from the arguments, never from the drawing.
+
+Measured figures
+----------------
+
+Every figure below comes from the extracted comparator in ``signoff run signoff/sc2to1.toml`` at commit 4a93461 (run of 2026-12-23, build/signoff/sc2to1), unless the line says otherwise. Its spec table is kept beside these notes as doc/comparator_spec_table.md, copied from that run's spec/table.md, which signoff generates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - vop1_threshold_mv, rising / falling race (decide)
+     - +2.75 / +1.26 mV
+     - -0.31 / +0.25 mV
+     - +2.25 / +1.75 mV
+     - comp_offset_corners, within 12 mV: met
+   * - vop2_margin_mv, rising / falling race (decide)
+     - 74.1 / 71.1 mV
+     - 35.6 / 33.5 mV
+     - 125.3 / 122.8 mV
+     - comp_vop2_margin, at least 30 mV: met
+   * - rescue_rise_mv / rescue_fall_mv, below VREF (decide)
+     - 153.5 / 161.6 mV
+     - 80.8 / 84.5 mV
+     - 251.7 / 258.1 mV
+     - none
+   * - decision_ns, VOP1 / VOP2 / rescue (decide)
+     - 43.3 / 42.9 / 43.2 ns
+     - 128.4 / 127.8 / 127.9 ns
+     - 28.0 / 28.1 / 28.0 ns
+     - comp_decision, at most 120 ns: missed at ss_cold
+   * - strobe_margin_ns (decide)
+     - 3.40 ns
+     - 3.72 ns
+     - 3.15 ns
+     - comp_strobe, at least 1 ns: met
+   * - comp_vin_idle_ua / comp_vref_idle_ua (decide)
+     - 0.0004 / 0.007 uA
+     - 0.003 / 0.039 uA
+     - 0.041 / 3.92 uA
+     - comp_vin_idle, at most 0.5 uA: met
+   * - alias_levels / overshoot_requests (ladder)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - comp_alias and comp_overshoot, 0: met
+
+The threshold over mismatch (bench comp, 30 fixed-seed samples at tt, the corner that row 4 names):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - abs(mean) + 3 sigma
+     - Worst sample
+   * - threshold_mv (the larger sense)
+     - +3.31 mV
+     - 6.32 mV
+     - 22.26 mV
+     - +14.35 mV (sample 28)
+   * - threshold_rise_mv
+     - +2.99 mV
+     - 5.21 mV
+     - 18.64 mV
+     - +14.35 mV (sample 28)
+   * - threshold_fall_mv
+     - +1.17 mV
+     - 4.77 mV
+     - 15.49 mV
+     - +13.39 mV (sample 5)
+
+The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/spec/comp``. Row 4 (20 mV), comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are all missed, and stand in signoff/pending with this figure. A sigma from 30 samples carries about 13% standard error (R26).
+
+Mismatch
+~~~~~~~~
+
+A schematic study of the front end (lines, pins and arbiters, 40 samples at tt, mismatch switched on by device group; its scripts were not committed) split the sigma of the worse sense, 6.0 mV in all:
+
+- the two lines, 5.3 mV, of which the line nfets (nfet_01v8_lvt 0.42/0.15, stacked) gave about 4.6 mV and the line pfets 1.0 to 1.2 mV;
+- the pins, 1.3 to 1.8 mV, mostly their nfets;
+- the arbiters, 0.6 to 0.8 mV.
+
+Halving the line share needs about four times the nfet gate area in every stage. The same study tried stage sizings: with stacked nfets of 0.84/0.5 the lines alone gave 2.5 mV, and a schematic line of that stage raced in 74.7 ns at ss_cold (old stage 89.1 ns on the same schematic), with the same leakage of 2.43 uA at ff_hot, because the stacked pfets set it. That change moves the alias bands, the rescue thresholds and the VOP2 margin, so it went to a design review first (doc/design_review.rst, R32 to R38). The review estimated abs(mean) + 3 sigma near 18 mV at ss_cold, where the pfets then dominate, and asked for a schematic Monte Carlo at ss_cold and ff_hot, second rescue taps and new ladder points before layout. None of that is built in this round.
+
+Decision time
+~~~~~~~~~~~~~
+
+At ss_cold a decision takes 128.4 ns against the 120 ns of comp_decision. Bench arrival (``signoff sim signoff/sc2to1.toml arrival --corner ss_cold``, run by hand) splits a rising race that asks, 5 mV below VREF, after a falling race that did not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+   * - CLK buffer
+     - 0.13 ns
+     - 0.15 ns
+     - 0.12 ns
+   * - reference race, launch to stage 32
+     - 32.74 ns
+     - 97.61 ns
+     - 21.65 ns
+   * - race-done pin
+     - 1.93 ns
+     - 6.14 ns
+     - 1.14 ns
+   * - sel level shifter
+     - 4.64 ns
+     - 15.75 ns
+     - 2.35 ns
+   * - window (vpulse)
+     - 2.92 ns
+     - 3.50 ns
+     - 2.51 ns
+   * - latch to VOP1 at 90 % of VIN
+     - 0.21 ns
+     - 0.28 ns
+     - 0.19 ns
+   * - split_total_ns
+     - 42.58 ns
+     - 123.43 ns
+     - 27.97 ns
+
+The reference race and its pin take 104 ns of it at ss_cold, and the VREF-powered pin drives the sel shifter slowly: its pull-up ramps the shifter input from 0.2 to 0.7 V in 8 to 11 ns, and the shifter flips near 0.7 V. Three changes were tried against the row, each timed on the extracted comparator at ss_cold:
+
+1. arbiter outputs straight into the level shifters (arbiter pfets 0.84/0.35): about 126 ns;
+2. the race-done pins straight into the sel shifter, arbiter pfets 0.84/0.5, keepers in the shifter (the design as built): 128.2 to 128.4 ns;
+3. edits of the extracted netlist: shifter pfet loads at L 2 and 3 um gave 126.6 and 126.4 ns; shifter input nfets at twice the width gave 126.5 ns.
+
+None came within 6 ns of the row, because the race itself is 98 ns of the 128. The larger line stage of R32 to R38 is the change that reaches it (about 114 ns nominal by the review's estimate, 118 ns for the slowest of 30 samples); a stronger race-done driver or a shifter that trips lower would add a few ns more. comp_decision stands in signoff/pending with 128.4 ns.
+
+Rescue and alias ladder
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ladder judged 24 levels at tt, 16 at ss_cold and 15 at ff_hot (with 5, 7 and 0 band points), and every one asked for charge. One static level at each corner (0.40, 0.44 and 0.48 V) stands for the levels below it. Levels whose stage 32 did not reach its pin within the 10 us hold limit are left to the fine ladder: one at tt (0.42 V), nine at ss_cold (0.46 to 0.60 V) and one at ff_hot (0.50 V). At ss_cold the rising race did not ask at 0.6313 and 0.6216 V (band points), where the falling race did; that is the band of R31, and the row asks for one edge sense only. No level from 0.81 to 0.90 V asked.
+
+Below about 0.5 V the pins of the output line, powered from VREF, stop at ratioed levels (pout_r1 reached 0.34 V at 0.46 V at tt), so a stage-32 "arrival" there is the pin crossing 0.4 V, not the line crossing half its supply (R35).
+
+The fine ladder (``make ladder-fine``, 191 levels from 0.4 to 0.78 V at each corner) was not run: at about 4 s of CPU per simulated microsecond it needs some 3 CPU-hours. It stays in signoff/pending (monocap:study:ladder_fine), and so does the second rescue tap, which is to be tried against any band it finds.
+
+Checks of the figures
+---------------------
+
+Each kind of figure that signoff does not simulate again was compared once with a second simulation or the plan.
+
+- threshold_mv against arrival. At tt and VOUT = VREF, bench arrival gives the pin outputs of the output line 38 ps earlier than the reference pins in the rising race and 45 ps later in the falling race. Divided by the dline bench's 177.5 and 185.6 ps/mV at tt, that predicts -0.2 and +0.2 mV, against +2.75 and +1.26 mV measured by decide. The two do not agree: the flip sits about 3 mV (rising) and 1 mV (falling) above equal pin arrivals. The search sees the same offset in all 30 samples, where its guess from equal pin arrivals fell short of the flip by +2.7 mV on average in the rising race and +0.5 mV in the falling one. The pin outputs are timed at 0.4 V, and the arbiter trips at its own level on edges of unequal slope (the output pin net carries 16.2 fF of wiring, the reference pin net 13.0 fF), which is the likely cause; it has not been shown. The offset is listed in signoff/pending (monocap:study:comp_offset_split).
+- decision_ns against its parts. Bench path (benches/path.sp, run by hand) drives each leaf alone from the leaf that drives it in the comparator, without wiring. The dline race plus the path from stage 32 to VOP1 gives 35.9, 103.8 and 24.3 ns at tt, ss_cold and ff_hot, against 43.3, 128.4 and 28.1 ns from decide and 42.6, 123.4 and 28.0 ns from bench arrival: 13 to 19 % below. Almost all of the difference is in the pin and the sel shifter. With the extracted wiring of the pin nets (13 to 16 fF each) added as capacitors in a trial, the pin took 1.57, 4.94 and 1.01 ns and the sel shifter 4.01, 13.49 and 2.02 ns, against 1.93, 6.14, 1.14 and 4.64, 15.75, 2.35 ns in bench arrival. The check would catch a factor of 2 or a missing stage.
+- vop2_margin_mv against the plan. The plan's table, interpolated, gives 34, 69 and 117 mV at ss_cold, tt and ff_hot for tap 20; decide measured 33.5, 71.1 and 122.8 mV (the worse sense).
+
+CPU time
+--------
+
+Measured on this machine (8 cores) in the run above: the whole ``signoff run`` took 29.4 minutes and 115 CPU-minutes. Each run of a bench is one ngspice thread, so the sum of the run times is the CPU time of a bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CPU
+   * - comp, 30 samples at tt
+     - 21.4 min (mean 7.97 searched levels a sample, 5 to 11)
+   * - decide, three corners
+     - 12.9 min
+   * - ladder, three corners
+     - 23.0 min
+   * - dline, three corners
+     - 1.1 min
+   * - faults (stage_missized runs comp again, rescue_cut runs the ladder again, ring_gap runs make check-rings), with their builds
+     - about 53 min (the whole run less the parts above and drc, lvs and pex)
+
+The comp bench is five times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops it at its first failing level, so rescue_cut costs a fraction of a ladder.
+
+Not run
+-------
+
+- ``make ladder-fine`` (above).
+- The threshold over 30 samples at ss_cold and ff_hot: the rows judge tt, as row 4 names it.
+- A planted coupling fault in the level shifter (R27).

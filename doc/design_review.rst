@@ -1,7 +1,7 @@
 Design review of sc2to1
 =======================
 
-The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). A second round after the extracted delay line redid the comparator and start-up sections (R14 to R18), the change of the race flip-flops to arbiters had a review of its own (R19 to R25), and so did the level shifters that take the arbiter outputs directly (R26 to R31). Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
+The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). A second round after the extracted delay line redid the comparator and start-up sections (R14 to R18), the change of the race flip-flops to arbiters had a review of its own (R19 to R25), and so did the level shifters that take the arbiter outputs directly (R26 to R31). A proposed larger delay-line stage, with the VOP2 tap at stage 24, had a review before any design work (R32 to R38); it is not built, so its findings name the runs that the change would need. Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
 
 Findings
 --------
@@ -19,7 +19,7 @@ Findings
      - At ss_cold with cap-low MiM a single toggle per decision supplies only 88 uA. At 100 uA the output sags until VOP2 fires a double toggle of about 50 mV, the next decision toggles nothing, and the pattern repeats. The study put ripple at 47 to 58 mV before switching spikes, against the 50 mV of row 3. More Cs does not help, because a step is about 0.2 V / M whatever Cs is.
      - high
      - Sixteen slices of 180 pF. VOP1 toggles two slices and VOP2 adds a third, half a base step. Capacity is at least 120% of 100 uA plus the internal load at cap-low, and the VOP2 margin is at least 30 mV at ss_cold, which puts the tap near stage 24.
-     - heavy.ripple_100u at every corner (pending: bench heavy). The VOP2 margin per corner goes into the design notes (pending: monocap:study:margins).
+     - heavy.ripple_100u at every corner (pending: bench heavy). The VOP2 margin is the project row comp_vop2_margin on bench decide, with tap 20 (R14); doc/comparator.rst gives it per corner.
    * - R2
      - At 10 uA the output is a sawtooth from 0.800 to 0.824 V. A step that lands just after a "no" decision at the bottom costs the mean offset, the IR drop of a 300 ohm bank and the sag up to the next decision, 66 mV in all. A fixed landing point missed the bottom and read 40 mV.
      - high
@@ -170,9 +170,46 @@ Findings
      - low
      - The sequencer treats VOP2 alone as a request, and the fine ladder steps by 2 mV.
      - make ladder-fine (outside CI); the sequencer (pending: monocap:cell:sequencer).
+   * - R32
+     - With the larger stage (stacked nfets W 0.84 L 0.5) the first alias band of VOP1 at ss_cold moves to 0.573 to 0.609 V. At 0.68 V the output race takes about 225 ns, far from the 574 ns at which aliasing starts, and the rescue fires only below 0.647 V, so a cut rescue flag cannot fail the ladder at 0.68 V.
+     - medium
+     - The rescue_cut fault is expected to fail at the 0.58 and 0.60 V ladder points at ss_cold, and the intact design must pass at both.
+     - Not built. The rescue_cut [[fault]] on spec:comp_alias would be run again with the new stage.
+   * - R33
+     - Row 4 was argued at tt only. With the larger stage the review's schematic lines alone gave a threshold sigma of 2.2 to 2.4 mV at tt but 3.3 to 3.4 mV at ss_cold, where the pfets now carry 88% of the line variance; with the pins, the arbiters and the 2.8 mV that the extracted comparator showed beyond its parts it estimated |mean| + 3 sigma near 18 mV at ss_cold. The gate area grows 6.7 times, not four.
+     - medium
+     - Run the 30-sample comp bench on the schematic at ss_cold and ff_hot before layout; above 17 mV at ss_cold, enlarge the pin devices, whose share grows as the gain falls from 1140 to 476 ps/mV.
+     - Not built. spec:comp_threshold is judged at tt (its row names tt); the ss_cold and ff_hot samples would be a run outside CI.
+   * - R34
+     - With taps 8 and 7 only, the larger stage leaves VOUT bands at ss_cold where neither edge sense asks: 0.5115 to 0.5165 V and 0.5235 to 0.5285 V (stage-32 race 2.7 to 4.0 us, holds of 6 to 7 us, so judged in CI), which the 0.52 V ladder point misses, and 0.481 to 0.4855 V (hold about 11 us). With second rescue taps at stages 2 and 3 only about 0.4685 V stays (race 12 us).
+     - medium
+     - Build the second rescue taps with the larger stage, add ladder points at 0.514 and 0.526 V at ss_cold, list 0.468 V for the ladder outside CI, and add a fault that cuts only the second tap, which must fail at 0.514 V.
+     - Not built. Bench ladder with the band points it derives, make ladder-fine, and a second-tap fault.
+   * - R35
+     - At low VOUT the pin trip point, not the half-supply crossing, decides: stand-in VREF pins trip at 0.44 to 0.51 V at ss_cold, 0.48 to 0.55 V at tt and 0.51 to 0.58 V at ff_hot. At tt the first VOP1 band (0.453 to 0.492 V) and the rescue bands (0.38 to 0.41 V) lie at or below the trip, and a dead line at ff_hot rests at 0.29 to 0.33 V on every stage, not at 0.
+     - medium
+     - Give the pin trip per corner, time arrivals at the pin outputs, and add ladder points at 0.47 and 0.49 V at tt and 0.38 and 0.39 V at ff_hot.
+     - Not built. The ladder already times arrivals at the pin output pout_r1; the extra points would be added to bench ladder.
+   * - R36
+     - With tap 24 the VOP2 margin reads 41 mV at ss_cold, 58 to 63 mV at tt and 94 mV at ff_hot by log interpolation; the line-pair sigma of VOP2 at ss_cold is about 2.5 mV and four independent pins add to the gap, so 3 sigma leaves 32 to 35 mV. The falling race's VOP2 tap is not named: 25 against reference tap 31 gives about 31 mV, 23 gives 41 mV.
+     - low
+     - Name the taps (24 rising, 23 falling), judge vop2_margin_mv over 30 samples at ss_cold with a floor of 30 mV, and fall back to tap 23 if it fails.
+     - Not built. comp_vop2_margin on bench decide, with samples.
+   * - R37
+     - With the larger stage VOP2 fires 67 to 72 mV (tt) and 106 mV (ff_hot) below the 10 uA mean, past the 60 mV of row 5, so droop rests on VOP1 alone there. The review's estimate at tt was 42 mV of droop (19.8 mV sag, 13.5 mV bank IR drop, 9 mV offset), which passes; VOP1 alone supplies about 159 uA at cap-low and 0.776 V.
+     - low
+     - Rerun the shared behavioural study with VOP2 margins of 41, 60 and 94 mV and run the step bench at tt and ff_hot.
+     - Not built. step.droop_mv (pending: bench step).
+   * - R38
+     - The larger stage takes the nominal decision at ss_cold to about 114 ns (128.4 ns less 14.6 ns), but mismatch slows the race: the review's 40-sample mean was 76.2 ns with sigma 1.14 ns, so the slowest of 30 samples would decide near 118 ns, close to the 120 ns row.
+     - low
+     - Time decision_ns over the 30 samples at ss_cold.
+     - Not built. comp_decision on bench decide, with samples.
 
 The review of R19 to R25 worked from the specification and the changed plan only. Its copy of the plan lacked the unchanged section on start-up and slow output lines, through an error in cutting the changed text out, so its start-up findings (in R21) rest on the rest of the plan.
 
 The review of R26 to R31 worked from the specification and the changed plan only, with schematic netlists of its own for the arbiter, pin and level shifter (no wiring, no mismatch); the sizes of the shifter's output inverter were its guess. The move of the race-done pins (R29) was made after that review, as its fix, and had no review of its own.
 
 The figures of R10 and R13 are reproduced by ``python3 tools/bank_study.py --study ../shared/studies/pfm_bank.py offset`` and ``... window``, which read the shared behavioural study by hand and are not run in CI.
+
+The review of R32 to R38 worked from the specification and the changed plan only. Its line was a schematic of 32 stages with the wiring of one extracted stage, in signoff's corner models, which gave 74.4 ns at ss_cold and 0.80 V against the changed plan's 74.7 ns; its pins and arbiters were stand-ins with sizes of its own. It also found that at fs_hot (make spec) each line leaks 4.7 uA with either stage, not the 2.4 uA that the plan gives for ff_hot; that figure is for the five-corner run, which is not run yet (pending: monocap:study:five_corners). The larger stage was not built in this round, so comp_threshold and comp_decision stand in signoff/pending with the figures of the present stage.

@@ -16,7 +16,7 @@ Run the tests:
 
 Only the last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The release is cut only when that list is empty.
 
-Other targets: `make gds` builds into build/ (never committed), `make lvs` and `make pex` run those checks alone, `make check-rings` checks the guard ring of every delay-line pair in the built GDS, `make mc RUNS=200` runs the comparator threshold over that many fixed-seed mismatch samples and prints its statistics, and `make ladder-fine` runs the comparator's alias ladder in 2 mV steps from 0.4 to 0.78 V at the three corners (both outside CI).
+Other targets: `make gds` builds into build/ (never committed), `make lvs` and `make pex` run those checks alone, `make check-rings` checks the guard ring of every delay-line pair in the built GDS, `make mc RUNS=200` runs the comparator threshold over that many fixed-seed mismatch samples and prints its statistics, and `make ladder-fine` runs the comparator's alias ladder in 2 mV steps from 0.4 to 0.78 V at the three corners (both outside CI). The benches arrival and path split the comparator's decision time and time its leaves alone; they are run by hand, as `signoff sim signoff/sc2to1.toml arrival --corner tt` (doc/comparator.rst).
 
 ## Using the library
 
