@@ -301,6 +301,15 @@ Below about 0.5 V the pins of the output line, powered from VREF, stop at ratioe
 
 The fine ladder (``make ladder-fine``, 191 levels from 0.4 to 0.78 V at each corner) was not run: at about 4 s of CPU per simulated microsecond it needs some 3 CPU-hours. It stays in signoff/pending (monocap:study:ladder_fine), and so does the second rescue tap, which is to be tried against any band it finds.
 
+Planted faults
+--------------
+
+The three faults are patches in tests/faults/, applied by signoff's faults check to a copy of the project (run of commit 4a93461, build/signoff/sc2to1/faults):
+
+- ring_gap cuts the pair's guard ring; ``make check-rings`` fails on it. Caught.
+- rescue_cut disconnects the rescue flag from the decision logic in layout and netlist. The ladder then found no request at 0.700 and 0.660 V at ss_cold (and at the band points 0.6923 and 0.6625 V), and at 0.540 V and 0.5441 V at tt; 0.68 V at ss_cold still asked, because it lies between the alias bands of this layout. Caught. With the ladder that now stops at its first failing level, the faulted run ends at 0.70 V at ss_cold.
+- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +18.9 mV, sigma 6.2 mV, abs(mean) + 3 sigma 37.4 mV (from 22.3 mV), so it fails spec:comp_threshold, but that row fails without the fault too, and signoff cannot count it as caught. It stands in signoff/pending (sc2to1:faults:stage_missized) until row 4 is met.
+
 Checks of the figures
 ---------------------
 
