@@ -23,9 +23,12 @@ pex: gds
 test:
 	tclsh tests/run.tcl
 
+# signoff sim exits non-zero when a row is missed; the statistics are
+# printed all the same, and make mc keeps that status.
 mc: gds
-	signoff sim $(CONFIG) comp --corner tt --samples $(RUNS)
-	tclsh tools/mc_stats.tcl build/signoff/sc2to1.sim.comp/spec/comp
+	signoff sim $(CONFIG) comp --corner tt --samples $(RUNS); status=$$?; \
+		tclsh tools/mc_stats.tcl build/signoff/sc2to1.sim.comp/spec/comp || exit 1; \
+		exit $$status
 
 ladder-fine: gds
 	for corner in tt ss_cold ff_hot; do \

@@ -230,7 +230,35 @@ The threshold over mismatch (bench comp, 30 fixed-seed samples at tt, the corner
      - 15.49 mV
      - +13.39 mV (sample 5)
 
-The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/spec/comp``. Row 4 (20 mV), comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are all missed, and stand in signoff/pending with this figure. A sigma from 30 samples carries about 13% standard error (R26).
+The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/spec/comp``.
+
+``make mc RUNS=200`` (commit e32dc07, same comparator, 2026-12-23; 29 minutes on six cores, 173 CPU-minutes, mean 7.9 searched levels a sample) ran 200 fixed-seed samples at tt outside CI. Its first 30 samples gave the same thresholds as the 30 above, to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 200 samples
+     - Mean
+     - Sigma
+     - abs(mean) + 3 sigma
+     - Worst sample
+   * - threshold_mv (the larger sense)
+     - +0.53 mV
+     - 6.73 mV
+     - 20.72 mV
+     - -14.44 mV (sample 163)
+   * - threshold_rise_mv
+     - +0.62 mV
+     - 5.29 mV
+     - 16.50 mV
+     - -14.44 mV (sample 163)
+   * - threshold_fall_mv
+     - +0.17 mV
+     - 5.26 mV
+     - 15.95 mV
+     - +14.42 mV (sample 63)
+
+The 30 samples drawn in CI put the mean 2.8 mV higher than the 200 do, and the sigma about the same, so row 4 is missed either way, by 2.3 mV in CI and by 0.7 mV over 200 samples. Row 4 (20 mV), comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are all missed, and stand in signoff/pending with this figure. A sigma from 30 samples carries about 13% standard error (R26).
 
 Mismatch
 ~~~~~~~~
