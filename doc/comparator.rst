@@ -158,7 +158,7 @@ Tiler
 Measured figures
 ----------------
 
-Every figure below comes from the extracted comparator in ``signoff run signoff/sc2to1.toml`` at commit 4a93461 (run of 2026-12-23, build/signoff/sc2to1), unless the line says otherwise. Its spec table is kept beside these notes as doc/comparator_spec_table.md, copied from that run's spec/table.md, which signoff generates.
+Every figure below comes from the extracted comparator in ``signoff run signoff/sc2to1.toml`` at commit 4a93461 (run of 2026-12-23, build/signoff/sc2to1), unless the line says otherwise. The CI run on a clean clone of commit e32dc07 gave the same spec table, which is kept beside these notes as doc/comparator_spec_table.md, copied from spec/table.md, which signoff generates.
 
 .. list-table::
    :header-rows: 1
@@ -367,6 +367,8 @@ Measured on this machine (8 cores) in the run above: the whole ``signoff run`` t
      - 1.1 min
    * - faults (stage_missized runs comp again, rescue_cut runs the ladder again, ring_gap runs make check-rings), with their builds
      - about 53 min (the whole run less the parts above and drc, lvs and pex)
+
+On two cores (``taskset -c 6,7 .ci/run`` on a clean clone of commit e32dc07, 2026-12-23, with other runs on the remaining six cores) CI took 77.9 minutes and 131 CPU-minutes: setup, gds, tests and the ring check 48 s, and ``signoff run`` 4626 s, of which drc, lvs and pex 204 s, spec 2298 s and faults 2327 s (stage_missized, a second comp bench of 30 samples, is most of it; rescue_cut stopped its ladder at 0.70 V at ss_cold and 0.54 V at tt). That is over the 60 minutes asked, and stands in signoff/pending (monocap:ci:budget).
 
 The comp bench is five times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops it at its first failing level, so rescue_cut costs a fraction of a ladder.
 
