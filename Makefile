@@ -30,11 +30,13 @@ mc: gds
 		tclsh tools/mc_stats.tcl build/signoff/sc2to1.sim.comp/spec/comp || exit 1; \
 		exit $$status
 
+# A corner whose ladder finds a stall band makes signoff sim exit non-zero;
+# its log is kept, the other corners still run, and make keeps the failure.
 ladder-fine: gds
-	for corner in tt ss_cold ff_hot; do \
-		LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim $(CONFIG) ladder --corner $$corner --samples 0 || exit 1; \
-		cp build/signoff/sc2to1.sim.ladder/spec/ladder/$$corner/command.log build/ladder-fine-$$corner.log; \
-	done
+	status=0; for corner in tt ss_cold ff_hot; do \
+		LADDER_STOP=0 LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim $(CONFIG) ladder --corner $$corner --samples 0 || status=1; \
+		cp build/signoff/sc2to1.sim.ladder/spec/ladder/$$corner/command.log build/ladder-fine-$$corner.log || status=1; \
+	done; exit $$status
 
 check-rings:
 	$(PYTHON_EXE) tools/ring_check.py build/gds/dlpair.gds dlpair

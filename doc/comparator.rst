@@ -327,7 +327,7 @@ Bench ladder judged 24 levels at tt, 16 at ss_cold and 15 at ff_hot (with 5, 7 a
 
 Below about 0.5 V the pins of the output line, powered from VREF, stop at ratioed levels (pout_r1 reached 0.34 V at 0.46 V at tt), so a stage-32 "arrival" there is the pin crossing 0.4 V, not the line crossing half its supply (R35).
 
-The fine ladder (``make ladder-fine``, 191 levels from 0.4 to 0.78 V at each corner) was started on 2026-12-23 (commit e32dc07, the three corners side by side) and stopped by signoff's 30-minute time-out for one run, so the ladder bench now allows 240 minutes; that change has not been run. The levels it judged before the time-out, from its logs: at tt every level from 0.780 to 0.612 V asked in both races; at ff_hot every level from 0.780 to 0.594 V did; at ss_cold every level from 0.780 to 0.642 V asked in at least one race, the rising race did not ask at 0.646, 0.644 and 0.642 V (the band of R31, where the falling race asked), and 0.648 V was "beyond" (stage 32 never reached its pin within the limit) while 0.646 V arrived at 2.9 us, which a line that only slows as VOUT falls should not do. The fine ladder keeps the 10 us hold limit of the CI ladder, so a level that is beyond there is judged by neither. All of this stays in signoff/pending (monocap:study:ladder_fine), with the second rescue tap, which is to be tried against any band the fine ladder finds.
+The fine ladder (``make ladder-fine``, 191 levels from 0.4 to 0.78 V at each corner) was started on 2026-12-23 (commit e32dc07, the three corners side by side) and stopped by signoff's 30-minute time-out for one run, so the ladder bench now allows 240 minutes; that change has not been run. The levels it judged before the time-out, from its logs: at tt every level from 0.780 to 0.612 V asked in both races; at ff_hot every level from 0.780 to 0.594 V did; at ss_cold every level from 0.780 to 0.642 V asked in at least one race, the rising race did not ask at 0.646, 0.644 and 0.642 V (the band of R31, where the falling race asked), and 0.648 V was "beyond" (stage 32 never reached its pin within the limit) while 0.646 V arrived at 2.9 us, which a line that only slows as VOUT falls should not do. The CI ladder stops at its first failing level; the fine ladder runs every level (LADDER_STOP=0), since its purpose is to find every stall band, and none of its levels above failed. The fine ladder keeps the 10 us hold limit of the CI ladder, so a level that is beyond there is judged by neither. All of this stays in signoff/pending (monocap:study:ladder_fine), with the second rescue tap, which is to be tried against any band the fine ladder finds.
 
 Planted faults
 --------------

@@ -122,6 +122,23 @@ harness::case "parse fails on a garbled skipped line" {
     set text "REFERENCE 9e-08\nLEVEL 0.780 skipped now"
     harness::assert {[catch {ladder::parse $text {0.780}}]} "a garbled skipped line passed"
 }
+harness::case "a garbled LADDER_STOP fails before any run" {
+    set saved $ladder::stop_at_failure
+    set ladder::stop_at_failure yes
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
+    foreach name $names {
+        set ::env($name) x
+    }
+    try {
+        set failed [catch {ladder::main} message]
+    } finally {
+        set ladder::stop_at_failure $saved
+        foreach name $names {
+            unset ::env($name)
+        }
+    }
+    harness::assert {$failed && [string match "*LADDER_STOP*" $message]} "a garbled LADDER_STOP passed: $message"
+}
 harness::case "the fine ladder runs from 0.78 V down to 0.4 V in 2 mV steps" {
     set saved [list $ladder::step $ladder::bottom]
     set ladder::step 0.002

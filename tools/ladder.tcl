@@ -11,7 +11,14 @@ namespace eval ladder {
     variable bottom 0.0
     variable overshoot {0.81 0.85 0.90}
 
+    # The CI ladder stops at its first failing level; the fine ladder,
+    # which is there to find every stall band, sets LADDER_STOP=0.
+    variable stop_at_failure 1
+
     # The fine ladder outside CI sets another step and bottom.
+    if {[info exists ::env(LADDER_STOP)]} {
+        set stop_at_failure $::env(LADDER_STOP)
+    }
     if {[info exists ::env(LADDER_STEP)]} {
         set step $::env(LADDER_STEP)
     }
@@ -301,6 +308,10 @@ proc ladder::simulate {folder name header netlist levels supply stop {need_refer
 proc ladder::main {} {
     variable overshoot
     variable hold_limit
+    variable stop_at_failure
+    if {$stop_at_failure ni {0 1}} {
+        error "ladder: LADDER_STOP must be 0 or 1, got '$stop_at_failure'"
+    }
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
             error "ladder: $name is not set; the ladder runs as a signoff bench command"
@@ -314,7 +325,7 @@ proc ladder::main {} {
     # MAIN LADDER AND OVERSHOOT LEVELS
     # Above VREF no request is the right answer, so the overshoot levels
     # never stop early.
-    set main [simulate $folder ladder $header $netlist [levels] $supply 1]
+    set main [simulate $folder ladder $header $netlist [levels] $supply $stop_at_failure]
     set above [simulate $folder overshoot $header $netlist $overshoot $supply 0 0]
     set reference [dict get $main reference]
 
@@ -329,7 +340,7 @@ proc ladder::main {} {
             [bands [dict get $main levels] $reference rescue]]]
     }
     if {[llength $band_levels] > 0} {
-        set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels] $supply 1 0]
+        set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels] $supply $stop_at_failure 0]
         set band_results [dict get $bands levels]
     }
 
