@@ -47,6 +47,26 @@ let arrival_lines_fall_ps = fall_lines
 let arrival_pins_fall_ps = fall_pins
 print arrival_lines_rise_ps arrival_pins_rise_ps arrival_lines_fall_ps arrival_pins_fall_ps
 
+* GAIN AT THE LINE ENDS AND AT THE PINS
+* The same races 4 mV above VREF. The output line arrives earlier there, and
+* its lead per mV at the line ends is the dline bench's ps_per_mv; at the
+* pin outputs, which the arbiters compare, it can be less.
+alter @vout[pulse] = [ 0.804 0.804 290n 1n 1n 10u 20u ]
+tran 0.1n 600n 0 5n
+meas tran ref_line_up when v(xdut.xpair_r_end)=0.4 rise=1 from=10n
+meas tran out_line_up when v(xdut.xpair_o_end)=0.4 rise=1 from=10n
+meas tran ref_pin_up when v(xdut.pref_r1)=0.4 fall=1 from=10n
+meas tran out_pin_up when v(xdut.pout_r1)=0.4 fall=1 from=10n
+meas tran ref_line_fall_up when v(xdut.xpair_r_end_fall)=0.4 rise=1 from=300n
+meas tran out_line_fall_up when v(xdut.xpair_o_end_fall)=0.4 rise=1 from=300n
+meas tran ref_pin_fall_up when v(xdut.pref_f1)=0.4 fall=1 from=300n
+meas tran out_pin_fall_up when v(xdut.pout_f1)=0.4 fall=1 from=300n
+let gain_lines_rise_ps_per_mv = (rise_lines - (out_line_up - ref_line_up) * 1e12) / 4
+let gain_pins_rise_ps_per_mv = (rise_pins - (out_pin_up - ref_pin_up) * 1e12) / 4
+let gain_lines_fall_ps_per_mv = (fall_lines - (out_line_fall_up - ref_line_fall_up) * 1e12) / 4
+let gain_pins_fall_ps_per_mv = (fall_pins - (out_pin_fall_up - ref_pin_fall_up) * 1e12) / 4
+print gain_lines_rise_ps_per_mv gain_pins_rise_ps_per_mv gain_lines_fall_ps_per_mv gain_pins_fall_ps_per_mv
+
 * SPLIT OF THE DECISION TIME
 * A falling race 20 mV above VREF that does not ask, then a rising race
 * 5 mV below it that does; every time runs from the rising clock edge. The

@@ -260,6 +260,49 @@ The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/sp
 
 The 30 samples drawn in CI put the mean 2.8 mV higher than the 200 do, and the sigma about the same, so row 4 is missed either way, by 2.3 mV in CI and by 0.7 mV over 200 samples. Row 4 (20 mV), comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are all missed, and stand in signoff/pending with this figure. A sigma from 30 samples carries about 13% standard error (R26).
 
+The same 30 seeds at ss_cold and at ff_hot (``signoff sim signoff/sc2to1.toml comp --corner ss_cold --samples 30``, and the same with ff_hot, run by hand on the extracted comparator of commit e75631f, 2026-12-23; rows comp_threshold and comp_threshold_row1 judge tt only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, figure
+     - Mean
+     - Sigma
+     - abs(mean) + 3 sigma
+     - Worst sample
+   * - ss_cold, threshold_mv
+     - +2.58 mV
+     - 8.06 mV
+     - 26.76 mV
+     - -16.78 mV (sample 6)
+   * - ss_cold, threshold_rise_mv
+     - +1.82 mV
+     - 6.76 mV
+     - 22.09 mV
+     - -16.78 mV (sample 6)
+   * - ss_cold, threshold_fall_mv
+     - +1.05 mV
+     - 5.91 mV
+     - 18.79 mV
+     - -15.35 mV (sample 13)
+   * - ff_hot, threshold_mv
+     - +5.02 mV
+     - 5.78 mV
+     - 22.36 mV
+     - +13.92 mV (sample 24)
+   * - ff_hot, threshold_rise_mv
+     - +3.91 mV
+     - 5.43 mV
+     - 20.19 mV
+     - +13.92 mV (sample 24)
+   * - ff_hot, threshold_fall_mv
+     - +1.01 mV
+     - 4.65 mV
+     - 14.96 mV
+     - +13.42 mV (sample 5)
+
+Row 4 would be missed at both corners too, and by most at ss_cold.
+
 Mismatch
 ~~~~~~~~
 
@@ -343,7 +386,13 @@ Checks of the figures
 
 Each kind of figure that signoff does not simulate again was compared once with a second simulation or the plan.
 
-- threshold_mv against arrival. At tt and VOUT = VREF, bench arrival gives the pin outputs of the output line 38 ps earlier than the reference pins in the rising race and 45 ps later in the falling race. Divided by the dline bench's 177.5 and 185.6 ps/mV at tt, that predicts -0.2 and +0.2 mV, against +2.75 and +1.26 mV measured by decide. The two do not agree: the flip sits about 3 mV (rising) and 1 mV (falling) above equal pin arrivals. The search sees the same offset in all 30 samples, where its guess from equal pin arrivals fell short of the flip by +2.7 mV on average in the rising race and +0.5 mV in the falling one. The pin outputs are timed at 0.4 V, and the arbiter trips at its own level on edges of unequal slope (the output pin net carries 16.2 fF of wiring, the reference pin net 13.0 fF), which is the likely cause; it has not been shown. The offset is listed in signoff/pending (monocap:study:comp_offset_split).
+- threshold_mv against arrival. The figures in this item come from hand runs on the extracted comparator of commit e75631f at tt, nominal (2026-12-23). Bench arrival (``signoff sim signoff/sc2to1.toml arrival --corner tt``) gives the line ends at VOUT = VREF 2.6 ps apart in the rising race and 43 ps in the falling one, and the pin outputs 16.5 ps (output later) and 11.2 ps (output earlier). Divided by the dline bench's 177.5 and 185.6 ps/mV at tt, that predicts +0.1 and -0.1 mV at the pins, against +2.75 and +1.26 mV measured by comp and decide. The two do not agree: the flip sits about 2.6 mV (rising) and 1.3 mV (falling) above equal pin arrivals. Three more runs looked for the cause:
+
+  - Gain at the pins. Bench arrival now repeats the races 4 mV above VREF. The lines' lead grows by 189 and 173 ps/mV, as in the dline bench, but the pins' lead grows by only 95 and 94 ps/mV. The pin nets of a race are coupled to each other: pref_r1 and pout_r1 share 6.9 fF on adjacent tracks of the channel over the pair, and pout_r1 and pref_r2 6.4 fF, of 13 to 16 fF on each net. The pin that falls first pulls the other one down with it, which halves the lead that the arbiter sees.
+  - Load of the pin nets (hand edit of the extracted netlist, not committed). pout_r1 carries 16.2 fF of wiring and pref_r1 13.0 fF. A capacitor of 3.23 fF from pref_r1 to VSS moved the rising threshold from +2.75 to +0.25 mV, so at tt the rising offset follows the unequal load of the two pin nets. With every coupling between pin nets moved to VSS instead (hand edit), the pins' lead grew by 214 and 175 ps/mV, but 12 samples (seeds 1 to 12) gave thresholds no smaller than before: the rising ones rose by 1.2 mV on average. The coupling does not set the sigma; the lines do.
+  - Balanced tracks (layout, not kept). The channel planner was given an order that puts each race's two VOP1 nets side by side with a net of the other race on their outer sides. The pin nets then carried 14.7 and 15.3 fF (rising) and 12.3 and 12.4 fF (falling). The nominal thresholds moved from +2.75/+1.26, -0.31/+0.25 and +2.25/+1.75 mV at tt, ss_cold and ff_hot to +1.43/+0.47, +2.40/+0.81 and +3.25/-0.67 mV, and 30 samples at tt gave abs(mean) + 3 sigma 22.67 mV, against 22.26 mV. At ss_cold and ff_hot something besides the load sets the offset, so the change was not kept.
+
+  The offset stays in signoff/pending (monocap:study:comp_offset_split): at tt its rising part is the load of the pin nets, and at the other corners its cause is not shown.
 - decision_ns against its parts. Bench path (benches/path.sp, run by hand) drives each leaf alone from the leaf that drives it in the comparator, without wiring. The dline race plus the path from stage 32 to VOP1 gives 35.9, 103.8 and 24.3 ns at tt, ss_cold and ff_hot, against 43.3, 128.4 and 28.1 ns from decide and 42.6, 123.4 and 28.0 ns from bench arrival: 13 to 19 % below. Almost all of the difference is in the pin and the sel shifter. With the extracted wiring of the pin nets (13 to 16 fF each) added as capacitors in a trial, the pin took 1.57, 4.94 and 1.01 ns and the sel shifter 4.01, 13.49 and 2.02 ns, against 1.93, 6.14, 1.14 and 4.64, 15.75, 2.35 ns in bench arrival. The check would catch a factor of 2 or a missing stage.
 - vop2_margin_mv against the plan. The plan's table, interpolated, gives 34, 69 and 117 mV at ss_cold, tt and ff_hot for tap 20; decide measured 33.5, 71.1 and 122.8 mV (the worse sense).
 
@@ -368,7 +417,7 @@ Measured on this machine (8 cores) in the run above: the whole ``signoff run`` t
    * - faults (stage_missized runs comp again, rescue_cut runs the ladder again, ring_gap runs make check-rings), with their builds
      - about 53 min (the whole run less the parts above and drc, lvs and pex)
 
-On two cores (``taskset -c 6,7 .ci/run`` on a clean clone of commit e32dc07, 2026-12-23, with other runs on the remaining six cores) CI took 77.9 minutes and 131 CPU-minutes: setup, gds, tests and the ring check 48 s, and ``signoff run`` 4626 s, of which drc, lvs and pex 204 s, spec 2298 s and faults 2327 s (stage_missized, a second comp bench of 30 samples, is most of it; rescue_cut stopped its ladder at 0.70 V at ss_cold and 0.54 V at tt). That is over the 60 minutes asked, and stands in signoff/pending (monocap:ci:budget).
+On two cores (``taskset -c 6,7 .ci/run`` on a clean clone of commit e32dc07, 2026-12-23, with other runs on the remaining six cores) CI took 77.9 minutes and 131 CPU-minutes: setup, gds, tests and the ring check 48 s, and ``signoff run`` 4626 s, of which drc, lvs and pex 204 s, spec 2298 s and faults 2327 s (stage_missized, a second comp bench of 30 samples, is most of it; rescue_cut stopped its ladder at 0.70 V at ss_cold and 0.54 V at tt). That is over the 60 minutes asked, but six other runs shared the machine; the CI run on record for commit e75631f ended in 2460 s, inside the 60 minutes. The comp bench's own CPU time is what stays in signoff/pending (monocap:ci:budget).
 
 The comp bench is five times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops it at its first failing level, so rescue_cut costs a fraction of a ladder.
 

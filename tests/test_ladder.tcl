@@ -189,3 +189,38 @@ harness::case "the deck measures the rescue pin only where it fell" {
     harness::assert {[harness::count {meas tran rescue_least min v\(xdut.pout_r3\)} $text] == 1} "no least rescue pin level"
     harness::assert {[harness::count {rescue none} $text] == 1} "no none branch"
 }
+
+# Runs the deck on the stand-in of tests/cases with the given ask, and
+# returns what ngspice printed. A level stops at the first time point past
+# the pin's fall, within a few ns of it.
+proc ladder_tests::run_stub {name ask levels stop} {
+    set folder [harness::folder $name]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".param vdd=1.8 ask=$ask"
+    close $channel
+    set deck [file join $folder ladder.sp]
+    set channel [open $deck w]
+    puts $channel [ladder::deck $header [file join $harness::root tests cases ladder_stub.spice] $levels 1.8 $stop]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec timeout 120 ngspice -b ladder.sp 2>@1} log]
+    cd $here
+    return $log
+}
+harness::case "a level that fails still stops the ladder after its plots are destroyed" {
+    set log [ladder_tests::run_stub ladder_stub_fails 0 {0.780 0.760 0.740} 1]
+    set results [dict get [ladder::parse $log {0.780 0.760 0.740}] levels]
+    harness::assert {[lindex [dict get $results 0.780] 2] < 0.9} "0.780 V asked: [dict get $results 0.780]"
+    harness::assert {[dict get $results 0.760] eq "skipped" && [dict get $results 0.740] eq "skipped"} "$results"
+    harness::assert {[harness::count {^destroy all$} [ladder::deck h c {0.780 0.760 0.740} 1.8]] == 3} "a level keeps its plots"
+}
+harness::case "levels that ask all run, each after the plots of the one before are destroyed" {
+    set log [ladder_tests::run_stub ladder_stub_asks 1 {0.780 0.760 0.740} 1]
+    set results [dict get [ladder::parse $log {0.780 0.760 0.740}] levels]
+    foreach level {0.780 0.760 0.740} {
+        lassign [dict get $results $level] arrival - rise
+        harness::assert {$arrival >= 50e-9 && $arrival < 60e-9 && $rise > 1.7} "$level V: [dict get $results $level]"
+    }
+}

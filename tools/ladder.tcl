@@ -65,6 +65,9 @@ proc ladder::find_limit {} {
 # period of the window is judged, and every lower level, which only moves
 # less, is inferred from it. A line whose pins moved without reaching
 # stage 32 is beyond the limit and is left to the fine ladder.
+# Each level ends by destroying its plots, whose vectors are read by then,
+# so that a ladder of many levels does not hold every waveform; the flags
+# set by let outlive destroy.
 # With stop set, the first level where neither race asked for charge ends
 # the ladder: the row already fails, and every later level prints
 # "skipped" instead of costing a run.
@@ -149,7 +152,8 @@ proc ladder::deck {header netlist levels supply {stop 1}} {
             "else" \
             "  echo \"LEVEL $level inferred\"" \
             "end" \
-            "end"
+            "end" \
+            "destroy all"
         set first 0
     }
     lappend lines ".endc" ".end"
