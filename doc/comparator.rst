@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator decides VOUT against VREF twice per clock period, once on each CLK edge, with no amplifier. Each edge is launched from one node into two delay lines of 32 sinv stages, the reference line on VREF and the output line on VOUT. A line on a lower supply is slower, so the order in which the taps of the two lines arrive says which supply is higher. Three arbiters per edge sense compare stage 32 of the reference line with stages 32, 20 and 8 of the output line, and their decisions become VOP1, VOP2 and the rescue flag at VIN levels.
+The comparator decides VOUT against VREF twice per clock period, once on each CLK edge, with no amplifier. Each edge is launched from one node into two delay lines of 32 sinv stages, the reference line on VREF and the output line on VOUT. A line on a lower supply is slower, so the order in which the taps of the two lines arrive says which supply is higher. Four arbiters per edge sense compare stage 32 of the reference line with stages 32, 20, 8 and 4 of the output line, and their decisions become VOP1, VOP2 and the rescue flag at VIN levels; the last two are the two rescue taps.
 
 Design
 ------
@@ -9,7 +9,7 @@ Design
 Lines and pins
 ~~~~~~~~~~~~~~
 
-The two lines are the pair ``comparator_pair``, built by ``monocap::pair`` with ``-loads pins``. Stage i of both lines sits side by side in one closed p+ guard ring, in separate n-wells. Every arbiter input comes from a pin, an rinv on the tap, powered from VREF. The rising race is decided on even taps (32, 20, 8) and the falling race on the odd stage before each (31, 19, 7), so that every pin output falls when its tap arrives. Each tap carries as many pins on one line as the same tap on the other, and dummy pins (dpin) fill the difference.
+The two lines are the pair ``comparator_pair``, built by ``monocap::pair`` with ``-loads pins``. Stage i of both lines sits side by side in one closed p+ guard ring, in separate n-wells. Every arbiter input comes from a pin, an rinv on the tap, powered from VREF. The rising race is decided on even taps (32, 20, 8, 4) and the falling race on the odd stage before each (31, 19, 7, 3), so that every pin output falls when its tap arrives. Each tap carries as many pins on one line as the same tap on the other, and dummy pins (dpin) fill the difference.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The two lines are the pair ``comparator_pair``, built by ``monocap::pair`` with 
      - Reference line
      - Output line
    * - stage 32 / 31
-     - pins of VOP1, VOP2 and rescue, and one race-done pin
+     - pins of VOP1, VOP2 and the rescue, and one race-done pin; the rescue pin drives the arbiters of both rescues
      - pin of VOP1 and three dummies
    * - stage 20 / 19
      - one dummy
@@ -26,13 +26,18 @@ The two lines are the pair ``comparator_pair``, built by ``monocap::pair`` with 
    * - stage 8 / 7
      - one dummy
      - pin of the rescue
+   * - stage 4 / 3
+     - one dummy
+     - pin of the second rescue
+
+The second rescue taps sit at stages 4 and 3, not at the plan's stage 2 or 3: at the stall level that the fine ladder found (0.632 V at ss_cold, Rescue and alias ladder below), stage 2 of the output line arrives about 3 ns after the edge in the rising race, because stages 1 and 2 follow the launch buffer's full-swing edge, and only later stages slow to about 107 ns each. ``monocap::pair`` takes the taps as ``-rescue2`` (even, at most ``-rescue`` - 4, so that their pins do not overlap those of the first rescue taps).
 
 A line that never moves (VOUT near 0, or a dead line) never moves its pins, so the reference pin falls first at every arbiter and charge is requested.
 
 Arbiters instead of race flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each decision is taken by an arbiter (rarbn), two cross-coupled NOR gates that keep whichever input fell first. A D flip-flop clocked by the reference line has a setup time that becomes an offset. In a schematic study with a static transmission-gate flip-flop (lvt, 0.8 V) the threshold sat at +3 to +8 mV over tt, ss_cold and ff_hot, and at 0 to -4 mV with the flip-flop's input inverter removed. An arbiter is symmetric, and the same study put its threshold within 0.25 to 0.75 mV of zero at all three corners. All six arbiters are NOR arbiters, reset while both pins are high, which is after a race of the other sense.
+Each decision is taken by an arbiter (rarbn), two cross-coupled NOR gates that keep whichever input fell first. A D flip-flop clocked by the reference line has a setup time that becomes an offset. In a schematic study with a static transmission-gate flip-flop (lvt, 0.8 V) the threshold sat at +3 to +8 mV over tt, ss_cold and ff_hot, and at 0 to -4 mV with the flip-flop's input inverter removed. An arbiter is symmetric, and the same study put its threshold within 0.25 to 0.75 mV of zero at all three corners. All eight arbiters are NOR arbiters, reset while both pins are high, which is after a race of the other sense.
 
 Level shifters take the arbiter outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -46,7 +51,7 @@ Decision logic at VIN
 
 - The race-done pins on reference stages 32 (DONE_R) and 31 (DONE_F) drive the A and AB inputs of the sel level shifter directly, so sel goes high after a rising race and low after a falling one. An earlier chain of two rinv after DONE_R cost about 10 ns at ss_cold (R29).
 - Three inverting multiplexers (vmuxi) pick the rising-race or falling-race decisions by sel.
-- NAND gates form VOP1 = request 1 or rescue and VOP2 = request 2 or rescue. RESCUE itself is an output too.
+- A NAND gate forms the rescue flag from the two rescue picks, so either rescue sets it, and NAND gates form VOP1 = request 1 or rescue and VOP2 = request 2 or rescue from the inverted flag. RESCUE itself is an output too.
 - A pulse generator (vpulse) opens three latches (vlatch) two long stages after each edge of sel, for six more stages.
 - STROBE rises two VIN inverters after the latches close, so its rising edge marks a settled decision.
 
@@ -153,7 +158,7 @@ Every leaf is clean alone in signoff's drc and lvs. The guard-ring pieces pring_
 Tiler
 -----
 
-``monocap::comparator NAME ?-stages N? ?-rescue R? ?-tap T?`` builds the pair NAME_pair and places it at the bottom, with two rows of leaves above it, the VREF row (the six arbiters) and the VIN row (CLK buffer, seven level shifters and the decision logic). Nets run on met2 drops and met3 trunks in three channels: over the pair, between the rows and over the rows. A pair net of the VIN row alone (the launch node and the race-done pins) rises on one met2 drop past the end of the VREF row. The netlist is written from the arguments, never from the drawing.
+``monocap::comparator NAME ?-stages N? ?-rescue R? ?-rescue2 R2? ?-tap T?`` builds the pair NAME_pair and places it at the bottom, with two rows of leaves above it, the VREF row (the eight arbiters) and the VIN row (CLK buffer, nine level shifters and the decision logic). Nets run on met2 drops and met3 trunks in three channels: over the pair, between the rows and over the rows. A pair net of the VIN row alone (the launch node and the race-done pins) rises on one met2 drop past the end of the VREF row. The netlist is written from the arguments, never from the drawing.
 
 Measured figures
 ----------------

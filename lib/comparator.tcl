@@ -22,6 +22,7 @@ namespace eval monocap {
         set options [parse_options $command {
             {-stages int 4 256 32}
             {-rescue int 2 {-stages - 3} 8}
+            {-rescue2 int 2 {-stages} 4}
             {-tap int {-rescue + 2} {-stages - 1} 20}} $args]
         set name [dict get $options name]
         set pair ${name}_pair
@@ -38,13 +39,14 @@ namespace eval monocap {
         }
 
         monocap::pair $pair -style interdigitated -guard pring -loads pins \
-            -stages [dict get $options -stages] -tap [dict get $options -tap] -rescue [dict get $options -rescue]
+            -stages [dict get $options -stages] -tap [dict get $options -tap] -rescue [dict get $options -rescue] \
+            -rescue2 [dict get $options -rescue2]
         if {[catch {
             set pair_outline [check_leaf $command $pair [loaded_pair_ports]]
             build_cell $name {
                 draw_comparator $command $pair $pair_outline $vref_row $vin_row $outlines
                 write_netlist $name [comparator_ports] [comparator_body $pair $vref_row $vin_row] \
-                    [list "$pair: [dict get $options -stages] stages, TAP at stage [dict get $options -tap], rescue taps at stages [dict get $options -rescue] and [expr {[dict get $options -rescue] - 1}]"]
+                    [list "$pair: [dict get $options -stages] stages, TAP at stage [dict get $options -tap], rescue taps at stages [dict get $options -rescue] and [expr {[dict get $options -rescue] - 1}], second rescue taps at stages [dict get $options -rescue2] and [expr {[dict get $options -rescue2] - 1}]"]
             }
         } message options]} {
             discard_cell $pair
@@ -57,13 +59,13 @@ namespace eval monocap {
         return {CLK VREF VOUT VIN VSS VOP1 VOP2 RESCUE STROBE}
     }
 
-    # The pins of the taps sit in the pair. Decision 1 is VOP1, 2 is VOP2
-    # and 3 the rescue. Every pin output falls when its tap arrives, so all
-    # six arbiters are NOR arbiters.
+    # The pins of the taps sit in the pair. Decision 1 is VOP1, 2 is VOP2,
+    # 3 the rescue and 4 the second rescue. Every pin output falls when its
+    # tap arrives, so all eight arbiters are NOR arbiters.
     proc comparator_vref_row {} {
         set row {}
         foreach sense {r f} {
-            foreach decision {1 2 3} {
+            foreach decision {1 2 3 4} {
                 lappend row {*}[arbiter_group $sense $decision]
             }
         }
@@ -72,21 +74,25 @@ namespace eval monocap {
 
     # The level shifter takes both arbiter outputs. In reset both are low,
     # both shifter inputs are off, and the shifter holds the last decision.
+    # The second rescue shares the reference pin of the first, so stage 32
+    # and 31 of the reference line carry no more pins than before, and the
+    # races of VOP1 and VOP2 end as soon.
     proc arbiter_group {sense decision} {
         set name $sense$decision
-        return [list [list XA$name rarbn [list A pref_$name B pout_$name YA ya_$name YB yb_$name]]]
+        set reference [expr {$decision == 4 ? "pref_${sense}3" : "pref_$name"}]
+        return [list [list XA$name rarbn [list A $reference B pout_$name YA ya_$name YB yb_$name]]]
     }
 
     proc comparator_vin_row {} {
         set row {{Xclk clkbuf {A CLK Y launch}} {XLs lshift {A done_r AB done_f Y selb}}}
-        foreach name {r1 r2 r3 f1 f2 f3} {
+        foreach name {r1 r2 r3 r4 f1 f2 f3 f4} {
             lappend row [list XL$name lshift [list A ya_$name AB yb_$name Y high_$name]]
         }
         lappend row {Xsv vinv {A selb Y sel}} \
             {Xm1 vmuxi {A high_f1 B high_r1 S sel Y pick1}} {Xm2 vmuxi {A high_f2 B high_r2 S sel Y pick2}} \
-            {Xm3 vmuxi {A high_f3 B high_r3 S sel Y pick3}} \
-            {Xv1 vnand2 {A pick1 B pick3 Y want1}} {Xv2 vnand2 {A pick2 B pick3 Y want2}} \
-            {Xir vinv {A pick3 Y want3}} \
+            {Xm3 vmuxi {A high_f3 B high_r3 S sel Y pick3}} {Xm4 vmuxi {A high_f4 B high_r4 S sel Y pick4}} \
+            {Xr34 vnand2 {A pick3 B pick4 Y want3}} {Xrb vinv {A want3 Y norescue}} \
+            {Xv1 vnand2 {A pick1 B norescue Y want1}} {Xv2 vnand2 {A pick2 B norescue Y want2}} \
             {Xpg vpulse {A sel P open PB shut}} \
             {Xk1 vlatch {D want1 G open GB shut Q VOP1}} {Xk2 vlatch {D want2 G open GB shut Q VOP2}} \
             {Xk3 vlatch {D want3 G open GB shut Q RESCUE}} {Xs4 vinv {A shut Y strobeb}} {Xst vinv {A strobeb Y STROBE}}
@@ -216,6 +222,7 @@ namespace eval monocap {
             foreach decision {1 2 3} {
                 lappend probes pref_$sense$decision pout_$sense$decision
             }
+            lappend probes pout_${sense}4
         }
         draw_channel $low $low_tracks $low_y $probes
         draw_channel $between $between_tracks $between_y

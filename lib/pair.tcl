@@ -32,11 +32,13 @@ namespace eval monocap {
             {-loads choice {none pins} {} none}
             {-stages int 4 256 32}
             {-rescue int 2 {-stages - 2} 8}
+            {-rescue2 int 2 {-stages} 4}
             {-tap int {-rescue + 1} {-stages - 1} 20}} $args]
         set name [dict get $options name]
         set stages [dict get $options -stages]
         set tap [dict get $options -tap]
         set rescue [dict get $options -rescue]
+        set rescue2 [dict get $options -rescue2]
         set loads [dict get $options -loads]
 
         # An even rescue tap reads "not arrived" in a rising race on a line
@@ -50,7 +52,7 @@ namespace eval monocap {
             check_leaf $command $piece {VSS}
         }
         set taps [dict create FALL [expr {$rescue - 1}] RISE $rescue TAP $tap END $stages]
-        set loaded_taps [dict create FALL [expr {$rescue - 1}] RISE $rescue \
+        set loaded_taps [dict create FALL2 [expr {$rescue2 - 1}] RISE2 $rescue2 FALL [expr {$rescue - 1}] RISE $rescue \
             TAP_FALL [expr {$tap - 1}] TAP $tap END_FALL [expr {$stages - 1}] END $stages]
         set notes [list "two lines of $stages sinv stages, TAP at stage $tap, rescue taps at stages $rescue and [expr {$rescue - 1}]" \
             "reference line on VREF, output line on VOUT, in one p+ guard ring"]
@@ -60,11 +62,17 @@ namespace eval monocap {
             if {$tap - 1 == $rescue} {
                 error "$command: -tap must be at least -rescue + 2 with -loads pins, got $tap"
             }
+            # The pins of the second rescue taps sit between the input and
+            # those of the first, which they would overlap closer than four
+            # stages.
+            if {$rescue2 % 2 != 0 || $rescue2 > $rescue - 4} {
+                error "$command: -rescue2 must be an even stage from 2 to [expr {$rescue - 4}] with -loads pins, got $rescue2"
+            }
             set outlines [dict create rinv [check_leaf $command rinv {A Y VDD VSS}] dpin [check_leaf $command dpin {A VDD VSS}]]
             build_cell $name {
                 draw_loaded_pair $leaf $outlines $stages $loaded_taps
                 write_netlist $name [loaded_pair_ports] [concat [pair_body $stages $loaded_taps lines] [loaded_pair_body]] \
-                    [concat $notes [list "comparator pins on every tap, equal on both lines"]]
+                    [concat $notes [list "second rescue taps at stages $rescue2 and [expr {$rescue2 - 1}]" "comparator pins on every tap, equal on both lines"]]
             }
         } else {
             build_cell $name {
@@ -200,6 +208,8 @@ namespace eval monocap {
     # stage before each, so that every pin output falls when its tap arrives.
     proc pair_pins {} {
         return {
+            FALL2 {ref {{dpin {}}} out {{rinv POUT_F4}}}
+            RISE2 {ref {{dpin {}}} out {{rinv POUT_R4}}}
             FALL {ref {{dpin {}}} out {{rinv POUT_F3}}}
             RISE {ref {{dpin {}}} out {{rinv POUT_R3}}}
             TAP_FALL {ref {{dpin {}}} out {{rinv POUT_F2}}}
@@ -210,7 +220,7 @@ namespace eval monocap {
     }
 
     proc loaded_pair_ports {} {
-        return {IN PREF_R1 PREF_R2 PREF_R3 DONE_R PREF_F1 PREF_F2 PREF_F3 DONE_F POUT_R1 POUT_F1 POUT_R2 POUT_F2 POUT_R3 POUT_F3 VREF VOUT VSS}
+        return {IN PREF_R1 PREF_R2 PREF_R3 DONE_R PREF_F1 PREF_F2 PREF_F3 DONE_F POUT_R1 POUT_F1 POUT_R2 POUT_F2 POUT_R3 POUT_F3 POUT_R4 POUT_F4 VREF VOUT VSS}
     }
 
     # Each tap of the reference line drives a row of pins above the pair,
@@ -242,7 +252,7 @@ namespace eval monocap {
         # cross each other's risers; both lines use the same offsets.
         set place [dict create]
         set reach {}
-        foreach tap {FALL RISE TAP_FALL TAP END_FALL END} {
+        foreach tap {FALL2 RISE2 FALL RISE TAP_FALL TAP END_FALL END} {
             set joint [stage_joint $left [dict get $taps $tap]]
             set sides [dict get [pair_pins] $tap]
             set widths {}
@@ -257,7 +267,7 @@ namespace eval monocap {
             if {[lindex $widths 0] != [lindex $widths 1]} {
                 error "monocap::pair: the pins of $tap are [join $widths { and }] units wide on the two lines"
             }
-            if {[string match *FALL $tap]} {
+            if {[string match *FALL* $tap]} {
                 set start [expr {$joint - [lindex $widths 0]}]
             } else {
                 set start $joint
@@ -334,7 +344,7 @@ namespace eval monocap {
         # Rails of both pin rows run from the first group to two straps at
         # the right, one for VSS and one for VREF, which also meet the
         # reference line's rail and the shared VSS rail.
-        lassign [dict get $place FALL] joint offset
+        lassign [dict get $place FALL2] joint offset
         set first [expr {$joint + $offset + [pair_size ref_tap_offset]}]
         set vss_strap $straps
         set vref_strap [expr {$straps + [pair_size strap_width] + [pair_size strap_gap]}]

@@ -125,7 +125,7 @@ harness::case "parse fails on a garbled skipped line" {
 harness::case "a garbled LADDER_STOP fails before any run" {
     set saved $ladder::stop_at_failure
     set ladder::stop_at_failure yes
-    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER}
     foreach name $names {
         set ::env($name) x
     }
@@ -223,4 +223,16 @@ harness::case "levels that ask all run, each after the plots of the one before a
         lassign [dict get $results $level] arrival - rise
         harness::assert {$arrival >= 50e-9 && $arrival < 60e-9 && $rise > 1.7} "$level V: [dict get $results $level]"
     }
+}
+
+# STALL LEVELS
+harness::case "a stall level of the fine ladder joins the CI ladder at its corner" {
+    harness::assert {[ladder::stall_points ss_cold {0.640 0.620}] eq "0.6320"} "[ladder::stall_points ss_cold {0.640 0.620}]"
+}
+harness::case "a stall level joins no other corner" {
+    harness::assert {[ladder::stall_points tt {0.640 0.620}] eq ""} "[ladder::stall_points tt {0.640 0.620}]"
+    harness::assert {[ladder::stall_points ff_hot {0.640 0.620}] eq ""} "[ladder::stall_points ff_hot {0.640 0.620}]"
+}
+harness::case "a stall level that the main ladder runs is not run twice" {
+    harness::assert {[ladder::stall_points ss_cold {0.634 0.632 0.630}] eq ""} "[ladder::stall_points ss_cold {0.634 0.632 0.630}]"
 }

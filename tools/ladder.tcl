@@ -11,6 +11,11 @@ namespace eval ladder {
     variable bottom 0.0
     variable overshoot {0.81 0.85 0.90}
 
+    # Levels where make ladder-fine (2 mV steps, commit e75631f, 2026-12-23)
+    # found no request from either race, before the second rescue taps were
+    # built. The CI ladder judges each at its corner beside its band points.
+    variable stall_levels {ss_cold {0.632}}
+
     # The CI ladder stops at its first failing level; the fine ladder,
     # which is there to find every stall band, sets LADDER_STOP=0.
     variable stop_at_failure 1
@@ -255,6 +260,20 @@ proc ladder::bands {results reference which} {
     return $found
 }
 
+# The stall levels of a corner that the main ladder does not run already.
+proc ladder::stall_points {corner main_levels} {
+    variable stall_levels
+    set points {}
+    if {[dict exists $stall_levels $corner]} {
+        foreach level [dict get $stall_levels $corner] {
+            if {[format %.3f $level] ni $main_levels} {
+                lappend points [format %.4f $level]
+            }
+        }
+    }
+    return $points
+}
+
 # A level fails when neither race of its judged period asked for charge.
 proc ladder::asked {result supply} {
     lassign [lrange $result end-1 end] rise fall
@@ -316,7 +335,7 @@ proc ladder::main {} {
     if {$stop_at_failure ni {0 1}} {
         error "ladder: LADDER_STOP must be 0 or 1, got '$stop_at_failure'"
     }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {
             error "ladder: $name is not set; the ladder runs as a signoff bench command"
         }
@@ -341,7 +360,8 @@ proc ladder::main {} {
     if {[llength [dict get [judge [dict get $main levels] $supply] failed]] == 0} {
         set band_levels [lsort -unique -real [concat \
             [bands [dict get $main levels] $reference stage32] \
-            [bands [dict get $main levels] $reference rescue]]]
+            [bands [dict get $main levels] $reference rescue] \
+            [stall_points $::env(SIGNOFF_CORNER) [levels]]]]
     }
     if {[llength $band_levels] > 0} {
         set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels] $supply $stop_at_failure 0]

@@ -33,8 +33,8 @@ Each command writes NAME.mag and NAME.spice in the current directory. A refused 
 |---|---|
 | monocap::delay_line NAME -stages N -stack S -tap T | N abutted sinv stages (2 to 256, stack 2), ports IN OUT TAP VDD VSS, TAP at the output of stage T (1 to N-1, since stage N drives OUT) |
 | monocap::mim_array NAME -rows R -cols C -unit U -dummies D | R x C MiM units of U um (1 to 64 each way, U = 10) with a ring of D dummy units (0 to 4), ports TOP BOT |
-| monocap::pair NAME -style interdigitated -guard pring ?-stages N? ?-rescue R? ?-tap T? ?-loads none\|pins? | two lines of N sinv stages (4 to 256, default 32), the reference line on VREF above the output line on VOUT, stage i of each side by side, in one closed p+ guard ring; taps at stages R - 1 and R (R even, default 8) and T (default 20). With -loads pins the comparator's pin inverters sit on every tap in equal number on both lines, and T must be at least R + 2 |
-| monocap::comparator NAME ?-stages N? ?-rescue R? ?-tap T? | the delay-line comparator with its pair NAME_pair, ports CLK VREF VOUT VIN VSS VOP1 VOP2 RESCUE STROBE (doc/comparator.rst) |
+| monocap::pair NAME -style interdigitated -guard pring ?-stages N? ?-rescue R? ?-rescue2 R2? ?-tap T? ?-loads none\|pins? | two lines of N sinv stages (4 to 256, default 32), the reference line on VREF above the output line on VOUT, stage i of each side by side, in one closed p+ guard ring; taps at stages R - 1 and R (R even, default 8) and T (default 20). With -loads pins the comparator's pin inverters sit on every tap in equal number on both lines, T must be at least R + 2, and ?-rescue2 R2? adds second rescue taps at stages R2 - 1 and R2 (R2 even, at most R - 4, default 4) |
+| monocap::comparator NAME ?-stages N? ?-rescue R? ?-rescue2 R2? ?-tap T? | the delay-line comparator with its pair NAME_pair, ports CLK VREF VOUT VIN VSS VOP1 VOP2 RESCUE STROBE, second rescue taps at stages R2 and R2 - 1 (default 4; doc/comparator.rst) |
 
 ## Tools
 
