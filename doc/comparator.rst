@@ -163,7 +163,7 @@ Tiler
 Measured figures
 ----------------
 
-Every figure below comes from the extracted comparator in ``signoff run signoff/sc2to1.toml`` at commit 4a93461 (run of 2026-12-23, build/signoff/sc2to1), unless the line says otherwise. The CI run on a clean clone of commit e32dc07 gave the same spec table, which is kept beside these notes as doc/comparator_spec_table.md, copied from spec/table.md, which signoff generates.
+Every figure below comes from the extracted comparator in ``signoff run signoff/sc2to1.toml`` at commit cd20d5c, the comparator with the second rescue taps (run of 2026-12-23, build/signoff/sc2to1, five cores), unless the line says otherwise. Its spec table is kept beside these notes as doc/comparator_spec_table.md, copied from spec/table.md, which signoff generates. Before the second rescue taps (commit 4a93461) the figures were: VOP1 threshold +2.75/+1.26, -0.31/+0.25 and +2.25/+1.75 mV, VOP2 margin 71.1, 33.5 and 122.8 mV, decision 43.3, 128.4 and 28.1 ns at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -174,34 +174,34 @@ Every figure below comes from the extracted comparator in ``signoff run signoff/
      - ff_hot
      - Row
    * - vop1_threshold_mv, rising / falling race (decide)
-     - +2.75 / +1.26 mV
-     - -0.31 / +0.25 mV
-     - +2.25 / +1.75 mV
+     - +1.25 / +0.75 mV
+     - -0.21 / +0.25 mV
+     - +1.75 / -0.20 mV
      - comp_offset_corners, within 12 mV: met
    * - vop2_margin_mv, rising / falling race (decide)
-     - 74.1 / 71.1 mV
-     - 35.6 / 33.5 mV
-     - 125.3 / 122.8 mV
+     - 70.7 / 72.9 mV
+     - 33.0 / 34.4 mV
+     - 120.8 / 125.2 mV
      - comp_vop2_margin, at least 30 mV: met
    * - rescue_rise_mv / rescue_fall_mv, below VREF (decide)
-     - 153.5 / 161.6 mV
-     - 80.8 / 84.5 mV
-     - 251.7 / 258.1 mV
+     - 147.0 / 150.8 mV
+     - 79.1 / 78.7 mV
+     - 244.0 / 246.3 mV
      - none
    * - decision_ns, VOP1 / VOP2 / rescue (decide)
-     - 43.3 / 42.9 / 43.2 ns
-     - 128.4 / 127.8 / 127.9 ns
-     - 28.0 / 28.1 / 28.0 ns
+     - 44.5 / 44.1 / 44.2 ns
+     - 132.9 / 131.7 / 133.4 ns
+     - 28.9 / 28.7 / 28.8 ns
      - comp_decision, at most 120 ns: missed at ss_cold
    * - strobe_margin_ns (decide)
      - 3.40 ns
-     - 3.72 ns
+     - 3.73 ns
      - 3.15 ns
      - comp_strobe, at least 1 ns: met
    * - comp_vin_idle_ua / comp_vref_idle_ua (decide)
-     - 0.0004 / 0.007 uA
-     - 0.003 / 0.039 uA
-     - 0.041 / 3.92 uA
+     - 0.0005 / 0.008 uA
+     - 0.0004 / 0.008 uA
+     - 0.052 / 4.31 uA
      - comp_vin_idle, at most 0.5 uA: met
    * - alias_levels / overshoot_requests (ladder)
      - 0 / 0
@@ -220,22 +220,22 @@ The threshold over mismatch (bench comp, 30 fixed-seed samples at tt, the corner
      - abs(mean) + 3 sigma
      - Worst sample
    * - threshold_mv (the larger sense)
-     - +3.31 mV
-     - 6.32 mV
-     - 22.26 mV
-     - +14.35 mV (sample 28)
+     - +0.01 mV
+     - 6.38 mV
+     - 19.16 mV
+     - +12.30 mV (sample 13)
    * - threshold_rise_mv
-     - +2.99 mV
-     - 5.21 mV
-     - 18.64 mV
-     - +14.35 mV (sample 28)
+     - +1.20 mV
+     - 5.56 mV
+     - 17.87 mV
+     - +12.30 mV (sample 13)
    * - threshold_fall_mv
-     - +1.17 mV
-     - 4.77 mV
-     - 15.49 mV
-     - +13.39 mV (sample 5)
+     - -0.84 mV
+     - 4.41 mV
+     - 14.08 mV
+     - -8.75 mV (sample 18)
 
-The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/spec/comp``.
+The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/spec/comp``. Row 4 (20 mV) is met, by 0.8 mV. The sigma is that of the comparator before the second rescue taps (6.32 mV over the same seeds at commit 4a93461, where abs(mean) + 3 sigma was 22.26 mV with a mean of +3.31 mV); what moved is the mean, with the offsets that the re-planned channel over the pair gives. A sigma from 30 samples carries about 13% standard error, so the margin is thin, and the 200 samples below, of the earlier comparator, gave 20.72 mV.
 
 ``make mc RUNS=200`` (commit e32dc07, same comparator, 2026-12-23; 29 minutes on six cores, 173 CPU-minutes, mean 7.9 searched levels a sample) ran 200 fixed-seed samples at tt outside CI. Its first 30 samples gave the same thresholds as the 30 above, to the last digit.
 
@@ -263,7 +263,7 @@ The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/sp
      - 15.95 mV
      - +14.42 mV (sample 63)
 
-The 30 samples drawn in CI put the mean 2.8 mV higher than the 200 do, and the sigma about the same, so row 4 is missed either way, by 2.3 mV in CI and by 0.7 mV over 200 samples. Row 4 (20 mV), comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are all missed, and stand in signoff/pending with this figure. A sigma from 30 samples carries about 13% standard error (R26).
+On that earlier comparator the 30 samples of CI put the mean 2.8 mV higher than the 200 do, and the sigma about the same, so row 4 was missed either way, by 2.3 mV in CI and by 0.7 mV over 200 samples. make mc RUNS=200 has not run on the comparator with the second rescue taps. comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are missed, and stand in signoff/pending with 19.16 mV (R26 on the standard error of a 30-sample sigma).
 
 The same 30 seeds at ss_cold and at ff_hot (``signoff sim signoff/sc2to1.toml comp --corner ss_cold --samples 30``, and the same with ff_hot, run by hand on the extracted comparator of commit e75631f, 2026-12-23; rows comp_threshold and comp_threshold_row1 judge tt only):
 
@@ -306,7 +306,7 @@ The same 30 seeds at ss_cold and at ff_hot (``signoff sim signoff/sc2to1.toml co
      - 14.96 mV
      - +13.42 mV (sample 5)
 
-Row 4 would be missed at both corners too, and by most at ss_cold.
+On that comparator row 4 would be missed at both corners too, by most at ss_cold; the corners were not run again with the second rescue taps.
 
 Mismatch
 ~~~~~~~~
@@ -317,7 +317,7 @@ A schematic study of the front end (lines, pins and arbiters, 40 samples at tt, 
 - the pins, 1.3 to 1.8 mV, mostly their nfets;
 - the arbiters, 0.6 to 0.8 mV.
 
-Halving the line share needs about four times the nfet gate area in every stage. The same study tried stage sizings: with stacked nfets of 0.84/0.5 the lines alone gave 2.5 mV, and a schematic line of that stage raced in 74.7 ns at ss_cold (old stage 89.1 ns on the same schematic), with the same leakage of 2.43 uA at ff_hot, because the stacked pfets set it. That change moves the alias bands, the rescue thresholds and the VOP2 margin, so it went to a design review first (doc/design_review.rst, R32 to R38). The review estimated abs(mean) + 3 sigma near 18 mV at ss_cold, where the pfets then dominate, and asked for a schematic Monte Carlo at ss_cold and ff_hot, second rescue taps and new ladder points before layout. None of that is built in this round.
+Halving the line share needs about four times the nfet gate area in every stage. The same study tried stage sizings: with stacked nfets of 0.84/0.5 the lines alone gave 2.5 mV, and a schematic line of that stage raced in 74.7 ns at ss_cold (old stage 89.1 ns on the same schematic), with the same leakage of 2.43 uA at ff_hot, because the stacked pfets set it. That change moves the alias bands, the rescue thresholds and the VOP2 margin, so it went to a design review first (doc/design_review.rst, R32 to R38). The review estimated abs(mean) + 3 sigma near 18 mV at ss_cold, where the pfets then dominate, and asked for a schematic Monte Carlo at ss_cold and ff_hot, second rescue taps and new ladder points before layout. None of that is built in this round. Its first runs, on the schematic only, are in doc/design_review.rst (R33, R36, R38): abs(mean) + 3 sigma of 9.7 mV at tt and 9.5 mV at ff_hot over the 30 seeds, one sample at ss_cold whose rising race never asked, and a nominal decision at ss_cold only 4 ns faster than the present stage's on the schematic.
 
 Decision time
 ~~~~~~~~~~~~~
@@ -366,25 +366,42 @@ The reference race and its pin take 104 ns of it at ss_cold, and the VREF-powere
 2. the race-done pins straight into the sel shifter, arbiter pfets 0.84/0.5, keepers in the shifter (the design as built): 128.2 to 128.4 ns;
 3. edits of the extracted netlist: shifter pfet loads at L 2 and 3 um gave 126.6 and 126.4 ns; shifter input nfets at twice the width gave 126.5 ns.
 
-None came within 6 ns of the row, because the race itself is 98 ns of the 128. The larger line stage of R32 to R38 is the change that reaches it (about 114 ns nominal by the review's estimate, 118 ns for the slowest of 30 samples); a stronger race-done driver or a shifter that trips lower would add a few ns more. comp_decision stands in signoff/pending with 128.4 ns.
+None came within 6 ns of the row, because the race itself is 98 ns of the 128. The larger line stage of R32 to R38 was expected to reach it (about 114 ns nominal by the review's estimate, 118 ns for the slowest of 30 samples), but on the schematic it decided only 4 ns faster than the present stage (R38); a stronger race-done driver or a shifter that trips lower would add a few ns more.
+
+The second rescue taps (commit cd20d5c) cost decision time. Bench arrival at ss_cold, run by hand on that comparator, splits the same race into 0.15 ns of CLK buffer, 100.98 ns of reference race, 6.07 ns of pin, 19.25 ns of sel shifter, 3.54 ns of window and 0.28 ns of latch, 130.28 ns in all, against 123.43 ns before: the dummy pins on stages 3 and 4 of the reference line slow its race by 3.4 ns, and the fourth multiplexer and the longer VIN row load sel, whose shifter takes 3.5 ns more. decide gives 133.4 ns at ss_cold (the rescue flag the slowest, VOP1 132.9 ns), 5.0 ns more than before; the stall that the taps remove is a failure of function, and comp_decision was missed before them, so the taps were kept. comp_decision stands in signoff/pending with that figure.
 
 Rescue and alias ladder
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench ladder judged 24 levels at tt, 16 at ss_cold and 15 at ff_hot (with 5, 7 and 0 band points), and every one asked for charge. One static level at each corner (0.40, 0.44 and 0.48 V) stands for the levels below it. Levels whose stage 32 did not reach its pin within the 10 us hold limit are left to the fine ladder: one at tt (0.42 V), nine at ss_cold (0.46 to 0.60 V) and one at ff_hot (0.50 V). At ss_cold the rising race did not ask at 0.6313 and 0.6216 V (band points), where the falling race did; that is the band of R31, and the row asks for one edge sense only. No level from 0.81 to 0.90 V asked.
+Bench ladder (run of cd20d5c) judged 23 levels at tt, 15 at ss_cold and 15 at ff_hot (with 6, 8 and 0 band points; at ss_cold one of them is the fine ladder's stall level, 0.632 V), and every one asked for charge. One static level at each corner (0.42, 0.44 and 0.48 V) stands for the levels below it. Levels whose stage 32 did not reach its pin within the 10 us hold limit are left to the fine ladder: two at tt (0.480 V and the band point 0.4840 V), eleven at ss_cold (0.640 V, 0.46 to 0.60 V, and the band points 0.6393 and 0.6369 V) and one at ff_hot (0.50 V). At ss_cold the rising race did not ask at 0.620 and 0.6214 V, where the falling race did; that is the band of R31, and the row asks for one edge sense only. At 0.632 V both races asked. No level from 0.81 to 0.90 V asked. Before the second rescue taps (run of 4a93461) the counts were 24, 16 and 15 judged levels with 5, 7 and 0 band points, also all asking.
 
 Below about 0.5 V the pins of the output line, powered from VREF, stop at ratioed levels (pout_r1 reached 0.34 V at 0.46 V at tt), so a stage-32 "arrival" there is the pin crossing 0.4 V, not the line crossing half its supply (R35).
 
-The fine ladder (``make ladder-fine``, 191 levels from 0.4 to 0.78 V at each corner) was started on 2026-12-23 (commit e32dc07, the three corners side by side) and stopped by signoff's 30-minute time-out for one run, so the ladder bench now allows 240 minutes; that change has not been run. The levels it judged before the time-out, from its logs: at tt every level from 0.780 to 0.612 V asked in both races; at ff_hot every level from 0.780 to 0.594 V did; at ss_cold every level from 0.780 to 0.642 V asked in at least one race, the rising race did not ask at 0.646, 0.644 and 0.642 V (the band of R31, where the falling race asked), and 0.648 V was "beyond" (stage 32 never reached its pin within the limit) while 0.646 V arrived at 2.9 us, which a line that only slows as VOUT falls should not do. The CI ladder stops at its first failing level; the fine ladder runs every level (LADDER_STOP=0), since its purpose is to find every stall band, and none of its levels above failed. The fine ladder keeps the 10 us hold limit of the CI ladder, so a level that is beyond there is judged by neither. All of this stays in signoff/pending (monocap:study:ladder_fine), with the second rescue tap, which is to be tried against any band the fine ladder finds.
+The fine ladder (``make ladder-fine``, 191 levels from 0.4 to 0.78 V in 2 mV steps at each corner, every level run, LADDER_STOP=0) ran on 2026-12-23 on the comparator of commit e75631f, before the second rescue taps, one corner to a core. Its ngspice runs grew by about 0.13 GB a minute, because every level's waveforms stayed in memory; the deck now destroys each level's plots once they are read (tests/test_ladder.tcl runs it on a stand-in), and tt and ss_cold were started again with that deck. The results, from the runs' logs:
+
+- tt: every level from 0.780 to 0.424 V asked in both races, except 0.506 V, which was beyond (stage 32 did not reach its pin within the limit) between two levels that arrived; 0.422 to 0.418 V were beyond, 0.416 V was static and asked, and the levels below it are inferred from it.
+- ff_hot: every level from 0.780 to 0.504 V asked in both races; 0.502 to 0.498 V were beyond, 0.496 V was static and asked, and the 48 levels below it are inferred.
+- ss_cold: every level from 0.780 to 0.650 V, and 0.640 V, asked in both races. The rising race did not ask at 0.646 to 0.642 V and at 0.630 to 0.616 V, and the falling race did not ask at 0.638 V. 0.648, 0.636, 0.634 V and 0.614 V down to 0.584 V were beyond. At 0.632 V neither race asked: a stall level, where the alias bands of VOP1 and of the rescue meet, as R15 and R31 foresaw (R31: near 0.633 V about 1 mV gives "no" on all three decisions). The first run was stopped at 0.584 V to free its memory; the second, with the new deck, gave the same results down to 0.630 V and was stopped there, so the levels below 0.584 V were not run at ss_cold before the second rescue taps.
+
+Arrivals at ss_cold are not monotonic in VOUT there (0.638 V arrived at 6.1 us, 0.632 V at 5.1 us and 0.630 V at 4.1 us, with beyond levels between), because several edges are in flight in the output line at once. At 0.632 V the output line's stages arrive unevenly after the rising edge: stage 2 after 3 ns, stage 4 after 204 ns, stage 8 after 781 ns and stage 32 after 4.8 us, against 107 ns for the reference line's stage 32, so the rescue tap at stage 8 sits in its own first alias band (607 to 1107 ns).
+
+The plan's second rescue tap was tried against the stall level first as hand edits of the extracted comparator at ss_cold (pins, arbiters, shifters, a mux and the gate that joins the two rescues added to the netlist, run with the ladder's deck):
+
+- stages 2 and 1: at 0.632 V stage 2 arrived before the reference and that tap did not fire; the level asked in the falling race, through the changed loading of the lines (it then arrived at 4.1 us, not 5.1 us), and 0.85 V asked in neither race;
+- stages 6 and 5: both races asked at 0.632 V, and 0.630 and 0.620 V asked in the falling race as before;
+- stages 4 and 3: both races asked at 0.632, 0.630 and 0.620 V, and 0.780 and 0.700 V asked as before.
+
+Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so the layout takes stages 4 and 3. The CI ladder now also judges 0.632 V at ss_cold, a stall level of the fine ladder, beside its band points (tools/ladder.tcl, stall_levels). On the comparator as built (commit cd20d5c) the fine ladder ran at ss_cold from 0.780 to 0.580 V (LADDER_BOTTOM=0.58, 2026-12-23): no level failed; every judged level asked in at least one race, the rising race did not ask at 0.628 to 0.618 V, and 0.748 V, 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. 0.748 V came out beyond because the operating point left pout_r1 at 0.29 V before the first edge, although in a separate run stage 32 arrived about 0.25 us after the first edge; the ladder has no state for such a level (a listed miss in tests/test_ladder.tcl). The fine ladder has not run on the comparator as built at tt, at ff_hot, or below 0.58 V at ss_cold, so all of this stays in signoff/pending (monocap:study:ladder_fine).
 
 Planted faults
 --------------
 
-The three faults are patches in tests/faults/, applied by signoff's faults check to a copy of the project (run of commit 4a93461, build/signoff/sc2to1/faults):
+The four faults are patches in tests/faults/, applied by signoff's faults check to a copy of the project (run of commit cd20d5c, build/signoff/sc2to1/faults):
 
 - ring_gap cuts the pair's guard ring; ``make check-rings`` fails on it. Caught.
-- rescue_cut disconnects the rescue flag from the decision logic in layout and netlist. The ladder then found no request at 0.700 and 0.660 V at ss_cold (and at the band points 0.6923 and 0.6625 V), and at 0.540 V and 0.5441 V at tt; 0.68 V at ss_cold still asked, because it lies between the alias bands of this layout. Caught. With the ladder that now stops at its first failing level, the faulted run ends at 0.70 V at ss_cold.
-- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +18.9 mV, sigma 6.2 mV, abs(mean) + 3 sigma 37.4 mV (from 22.3 mV), so it fails spec:comp_threshold, but that row fails without the fault too, and signoff cannot count it as caught. It stands in signoff/pending (sc2to1:faults:stage_missized) until row 4 is met.
+- rescue_cut disconnects the rescue flag from the decision logic in layout and netlist: the NAND gates of VOP1 and VOP2 take their own request twice. The ladder then found no request at 0.700 V at ss_cold and 0.540 V at tt, where it stopped. Caught. (Run of 4a93461, before the second taps: 0.700 and 0.660 V at ss_cold, 0.540 V at tt; 0.68 V at ss_cold still asked, between the alias bands of that layout.)
+- rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. Bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race. Not caught: the pins of the second taps load the lines, so the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off, and no CI level is known where only the second taps ask. It stands in signoff/pending (sc2to1:faults:rescue2_cut).
+- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold fails. Caught, now that row 4 is met without it.
 
 Checks of the figures
 ---------------------
@@ -397,7 +414,7 @@ Each kind of figure that signoff does not simulate again was compared once with 
   - Load of the pin nets (hand edit of the extracted netlist, not committed). pout_r1 carries 16.2 fF of wiring and pref_r1 13.0 fF. A capacitor of 3.23 fF from pref_r1 to VSS moved the rising threshold from +2.75 to +0.25 mV, so at tt the rising offset follows the unequal load of the two pin nets. With every coupling between pin nets moved to VSS instead (hand edit), the pins' lead grew by 214 and 175 ps/mV, but 12 samples (seeds 1 to 12) gave thresholds no smaller than before: the rising ones rose by 1.2 mV on average. The coupling does not set the sigma; the lines do.
   - Balanced tracks (layout, not kept). The channel planner was given an order that puts each race's two VOP1 nets side by side with a net of the other race on their outer sides. The pin nets then carried 14.7 and 15.3 fF (rising) and 12.3 and 12.4 fF (falling). The nominal thresholds moved from +2.75/+1.26, -0.31/+0.25 and +2.25/+1.75 mV at tt, ss_cold and ff_hot to +1.43/+0.47, +2.40/+0.81 and +3.25/-0.67 mV, and 30 samples at tt gave abs(mean) + 3 sigma 22.67 mV, against 22.26 mV. At ss_cold and ff_hot something besides the load sets the offset, so the change was not kept.
 
-  The offset stays in signoff/pending (monocap:study:comp_offset_split): at tt its rising part is the load of the pin nets, and at the other corners its cause is not shown.
+  On the comparator with the second rescue taps (commit cd20d5c, whose channel over the pair carries two more nets and so other tracks), bench arrival at tt gives the pins 34 ps (rising race) and 188 ps (falling race) early on the output line at VOUT = VREF, which predicts -0.2 and -1.0 mV, against +1.25 and +0.75 mV from decide: the flip now sits 1.4 and 1.8 mV above equal pin arrivals. The offset stays in signoff/pending (monocap:study:comp_offset_split): at tt its rising part follows the load of the pin nets, and its cause at the other corners and in the falling race is not shown.
 - decision_ns against its parts. Bench path (benches/path.sp, run by hand) drives each leaf alone from the leaf that drives it in the comparator, without wiring. The dline race plus the path from stage 32 to VOP1 gives 35.9, 103.8 and 24.3 ns at tt, ss_cold and ff_hot, against 43.3, 128.4 and 28.1 ns from decide and 42.6, 123.4 and 28.0 ns from bench arrival: 13 to 19 % below. Almost all of the difference is in the pin and the sel shifter. With the extracted wiring of the pin nets (13 to 16 fF each) added as capacitors in a trial, the pin took 1.57, 4.94 and 1.01 ns and the sel shifter 4.01, 13.49 and 2.02 ns, against 1.93, 6.14, 1.14 and 4.64, 15.75, 2.35 ns in bench arrival. The check would catch a factor of 2 or a missing stage.
 - vop2_margin_mv against the plan. The plan's table, interpolated, gives 34, 69 and 117 mV at ss_cold, tt and ff_hot for tap 20; decide measured 33.5, 71.1 and 122.8 mV (the worse sense).
 
@@ -424,11 +441,14 @@ Measured on this machine (8 cores) in the run above: the whole ``signoff run`` t
 
 On two cores (``taskset -c 6,7 .ci/run`` on a clean clone of commit e32dc07, 2026-12-23, with other runs on the remaining six cores) CI took 77.9 minutes and 131 CPU-minutes: setup, gds, tests and the ring check 48 s, and ``signoff run`` 4626 s, of which drc, lvs and pex 204 s, spec 2298 s and faults 2327 s (stage_missized, a second comp bench of 30 samples, is most of it; rescue_cut stopped its ladder at 0.70 V at ss_cold and 0.54 V at tt). That is over the 60 minutes asked, but six other runs shared the machine; the CI run on record for commit e75631f ended in 2460 s, inside the 60 minutes. The comp bench's own CPU time is what stays in signoff/pending (monocap:ci:budget).
 
-The comp bench is five times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops it at its first failing level, so rescue_cut costs a fraction of a ladder.
+The run of commit cd20d5c (five cores, 2026-12-23, with other hand runs on the machine, some on the same cores) took, as the sum of each bench run's time from its deck to its last file: comp 31.9 min, decide 20.0 min, ladder 34.3 min and dline 1.2 min, with spec 1305 s of wall time. The comparator with the second rescue taps has two more arbiters, two more shifters and four more pins to simulate, and the sharing of cores inflates these figures; they were not measured alone.
+
+The comp bench is five or more times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops it at its first failing level, so rescue_cut costs a fraction of a ladder.
 
 Not run
 -------
 
-- ``make ladder-fine`` (above).
-- The threshold over 30 samples at ss_cold and ff_hot: the rows judge tt, as row 4 names it.
+- ``make ladder-fine`` whole on the comparator with the second rescue taps (above); before them it ran at tt and ff_hot whole and at ss_cold down to 0.584 V.
+- ``make mc RUNS=200``, and the 30 samples at ss_cold and ff_hot, on the comparator with the second rescue taps; the figures above are of commits e32dc07 and e75631f.
 - A planted coupling fault in the level shifter (R27).
+- The larger line stage of R32 to R38 in layout; only its schematic runs were made.

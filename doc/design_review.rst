@@ -89,7 +89,7 @@ Findings
      - The rescue tap aliases too, at four times lower line speed. By extrapolation its bands meet VOP1 bands near 0.613 to 0.626 V at ss_cold and 0.45 V at tt, where neither decision asks for charge, so an overload that drags VOUT there can leave the converter stalled.
      - medium
      - Points in the middle of each predicted band of stage 32 and of the rescue tap join the CI ladder, and a ladder in 2 mV steps from 0.4 to 0.78 V runs outside CI. A band that remains is listed with its range; a second rescue tap is the answer held in reserve.
-     - The band points of bench ladder, and make ladder-fine (pending: monocap:study:fine_ladder).
+     - The band points of bench ladder, and make ladder-fine (run of 2026-12-23 on commit e75631f, doc/comparator.rst, Rescue and alias ladder): no stall at tt or ff_hot; at ss_cold 0.632 V asked in neither race. Second rescue taps at stages 4 and 3 (stage 2 arrives 3 ns after the edge there and never fires) made it ask in hand edits of the extracted netlist and are built; the CI ladder judges 0.632 V at ss_cold and fault rescue2_cut cuts the second taps. The fine ladder has not run again on the comparator as built (pending: monocap:study:ladder_fine).
    * - R16
      - At ss_cold and 0.68 V with the rescue removed, the first race of each sense starts from a static line and reads "not arrived", so a level held long enough showed a request although later periods stall. The 20 mV steps also miss the predicted deep bands.
      - high
@@ -169,7 +169,7 @@ Findings
      - By extrapolation of the ss_cold table the rescue aliases from about 0.634 to 0.609 V. Near 0.633 V about 1 mV gives "no" on all three decisions, and about 9 mV gives VOP2 alone, for which the sequencer has no action. The 20 mV ladder steps over both.
      - low
      - The sequencer treats VOP2 alone as a request, and the fine ladder steps by 2 mV.
-     - make ladder-fine (outside CI); the sequencer (pending: monocap:cell:sequencer).
+     - make ladder-fine (outside CI; at ss_cold 0.632 V gave no request in either race, doc/comparator.rst); the sequencer (pending: monocap:cell:sequencer).
    * - R32
      - With the larger stage (stacked nfets W 0.84 L 0.5) the first alias band of VOP1 at ss_cold moves to 0.573 to 0.609 V. At 0.68 V the output race takes about 225 ns, far from the 574 ns at which aliasing starts, and the rescue fires only below 0.647 V, so a cut rescue flag cannot fail the ladder at 0.68 V.
      - medium
@@ -179,7 +179,7 @@ Findings
      - Row 4 was argued at tt only. With the larger stage the review's schematic lines alone gave a threshold sigma of 2.2 to 2.4 mV at tt but 3.3 to 3.4 mV at ss_cold, where the pfets now carry 88% of the line variance; with the pins, the arbiters and the 2.8 mV that the extracted comparator showed beyond its parts it estimated |mean| + 3 sigma near 18 mV at ss_cold. The gate area grows 6.7 times, not four.
      - medium
      - Run the 30-sample comp bench on the schematic at ss_cold and ff_hot before layout; above 17 mV at ss_cold, enlarge the pin devices, whose share grows as the gain falls from 1140 to 476 ps/mV.
-     - Not built. spec:comp_threshold is judged at tt (its row names tt); the ss_cold and ff_hot samples would be a run outside CI.
+     - Not built. Schematic run of 2026-12-23 (a copy of commit e75631f with sinv's nfets at 0.84/0.5 and the comparator at -tap 24; ``signoff sim signoff/sc2to1.toml comp --schematic --corner C --samples 30``): abs(mean) + 3 sigma 9.74 mV at tt and 9.45 mV at ff_hot; 78.9 mV at ss_cold, because in sample 28 the rising race never asked, down to -127.5 mV, where the search gave up, while the other 29 samples lay from -6.8 to +8.3 mV. The same seeds on the schematic of the present stage gave 16.30 mV at tt, against 22.26 mV extracted. Sample 28 at ss_cold is not explained.
    * - R34
      - With taps 8 and 7 only, the larger stage leaves VOUT bands at ss_cold where neither edge sense asks: 0.5115 to 0.5165 V and 0.5235 to 0.5285 V (stage-32 race 2.7 to 4.0 us, holds of 6 to 7 us, so judged in CI), which the 0.52 V ladder point misses, and 0.481 to 0.4855 V (hold about 11 us). With second rescue taps at stages 2 and 3 only about 0.4685 V stays (race 12 us).
      - medium
@@ -194,7 +194,7 @@ Findings
      - With tap 24 the VOP2 margin reads 41 mV at ss_cold, 58 to 63 mV at tt and 94 mV at ff_hot by log interpolation; the line-pair sigma of VOP2 at ss_cold is about 2.5 mV and four independent pins add to the gap, so 3 sigma leaves 32 to 35 mV. The falling race's VOP2 tap is not named: 25 against reference tap 31 gives about 31 mV, 23 gives 41 mV.
      - low
      - Name the taps (24 rising, 23 falling), judge vop2_margin_mv over 30 samples at ss_cold with a floor of 30 mV, and fall back to tap 23 if it fails.
-     - Not built. comp_vop2_margin on bench decide, with samples.
+     - Not built. Schematic run of 2026-12-23 (as R33, bench decide, nominal): 40.3 mV at ss_cold with tap 24; the samples were not run.
    * - R37
      - With the larger stage VOP2 fires 67 to 72 mV (tt) and 106 mV (ff_hot) below the 10 uA mean, past the 60 mV of row 5, so droop rests on VOP1 alone there. The review's estimate at tt was 42 mV of droop (19.8 mV sag, 13.5 mV bank IR drop, 9 mV offset), which passes; VOP1 alone supplies about 159 uA at cap-low and 0.776 V.
      - low
@@ -204,7 +204,7 @@ Findings
      - The larger stage takes the nominal decision at ss_cold to about 114 ns (128.4 ns less 14.6 ns), but mismatch slows the race: the review's 40-sample mean was 76.2 ns with sigma 1.14 ns, so the slowest of 30 samples would decide near 118 ns, close to the 120 ns row.
      - low
      - Time decision_ns over the 30 samples at ss_cold.
-     - Not built. comp_decision on bench decide, with samples.
+     - Not built. Schematic run of 2026-12-23 (as R33, bench decide, nominal): 71.95 ns at ss_cold, against 76.03 ns for the schematic of the present stage, which decides in 128.4 ns extracted, so the schematic does not support the estimate of 114 ns; its strobe margin was 0.87 ns, under the 1 ns of comp_strobe. The samples were not run.
 
 The review of R19 to R25 worked from the specification and the changed plan only. Its copy of the plan lacked the unchanged section on start-up and slow output lines, through an error in cutting the changed text out, so its start-up findings (in R21) rest on the rest of the plan.
 

@@ -193,11 +193,11 @@ harness::case "the deck measures the rescue pin only where it fell" {
 # Runs the deck on the stand-in of tests/cases with the given ask, and
 # returns what ngspice printed. A level stops at the first time point past
 # the pin's fall, within a few ns of it.
-proc ladder_tests::run_stub {name ask levels stop} {
+proc ladder_tests::run_stub {name ask levels stop {low 0.8}} {
     set folder [harness::folder $name]
     set header [file join $folder header.spice]
     set channel [open $header w]
-    puts $channel ".param vdd=1.8 ask=$ask"
+    puts $channel ".param vdd=1.8 ask=$ask low=$low"
     close $channel
     set deck [file join $folder ladder.sp]
     set channel [open $deck w]
@@ -236,3 +236,14 @@ harness::case "a stall level joins no other corner" {
 harness::case "a stall level that the main ladder runs is not run twice" {
     harness::assert {[ladder::stall_points ss_cold {0.634 0.632 0.630}] eq ""} "[ladder::stall_points ss_cold {0.634 0.632 0.630}]"
 }
+
+# At 0.748 V at ss_cold (the comparator of commit cd20d5c) the operating
+# point left pout_r1 at 0.29 V before the first edge, and the level came
+# out "beyond", which neither ladder judges, although stage 32 arrived at
+# 0.35 us. A level whose pin is already low before the first race cannot be
+# read, and must not pass as beyond.
+harness::case "a level whose pin starts low is not taken as beyond" {
+    set log [ladder_tests::run_stub ladder_stub_low 1 {0.780} 0 0.29]
+    set results [dict get [ladder::parse $log {0.780}] levels]
+    harness::assert {[dict get $results 0.780] ne "beyond"} "0.780 V: [dict get $results 0.780]"
+} "the ladder has no state for a pin that is low before the first edge; such a level is left unjudged as beyond"

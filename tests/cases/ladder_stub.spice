@@ -1,9 +1,12 @@
 * comparator stand-in for the ladder deck: every pin output falls 50 ns
 * after the first clock edge at 100 ns, and VOP1 sits at ask times VIN, so
-* with ask=0 no level asks for charge; the test's header sets ask
+* with ask=0 no level asks for charge; the test's header sets ask, and
+* low, the level of pout_r1 before the clock's first edge (0.8 V for a
+* line at rest, less for an operating point that did not settle)
 .subckt comparator CLK VREF VOUT VIN VSS VOP1 VOP2 RESCUE STROBE
 Bpin pin VSS V = 0.8 * (time < 150n)
-Rpin pin pout_r1 100
+Bstart start VSS V = time < 100n ? low : V(pin)
+Rpin start pout_r1 100
 Cpin pout_r1 VSS 1p
 Rref pin pref_r1 100
 Cref pref_r1 VSS 1p
