@@ -98,7 +98,7 @@ Ports
    * - STROBE
      - output
      - VIN
-     - rises when the decision of a race is settled
+     - rises when the decision of a race is settled, after a low pulse of 3.85 (ff_hot) to 5.8 ns (ss_cold) after a rising race, 5.6 to 7.4 ns after a falling one, and 1.86 to 5.1 ns at the first decision after EN (bench startup, doc/converter.rst)
 
 Leaves
 ------
@@ -235,9 +235,9 @@ The threshold over mismatch (bench comp, 30 fixed-seed samples at tt, the corner
      - 14.08 mV
      - -8.75 mV (sample 18)
 
-The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/spec/comp``. Row 4 (20 mV) is met, by 0.8 mV. The sigma is that of the comparator before the second rescue taps (6.32 mV over the same seeds at commit 4a93461, where abs(mean) + 3 sigma was 22.26 mV with a mean of +3.31 mV); what moved is the mean, with the offsets that the re-planned channel over the pair gives. A sigma from 30 samples carries about 13% standard error, so the margin is thin, and the 200 samples below, of the earlier comparator, gave 20.72 mV.
+The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/spec/comp``. Row 4 (20 mV) is met by the 30 samples, by 0.8 mV. The sigma is that of the comparator before the second rescue taps (6.32 mV over the same seeds at commit 4a93461, where abs(mean) + 3 sigma was 22.26 mV with a mean of +3.31 mV); what moved is the mean, with the offsets that the re-planned channel over the pair gives. A sigma from 30 samples carries about 13% standard error, so the margin is thin.
 
-``make mc RUNS=200`` (commit e32dc07, same comparator, 2026-12-23; 29 minutes on six cores, 173 CPU-minutes, mean 7.9 searched levels a sample) ran 200 fixed-seed samples at tt outside CI. Its first 30 samples gave the same thresholds as the 30 above, to the last digit.
+``make mc RUNS=200`` on the comparator as built (clean clone of commit be7262d, 2026-12-24; 54 minutes on three shared cores, mean 7.9 searched levels a sample) ran 200 fixed-seed samples at tt outside CI. Its first 30 samples give the 30-sample figures above to the last digit (mean +0.01 mV, sigma 6.38 mV, 19.16 mV).
 
 .. list-table::
    :header-rows: 1
@@ -248,22 +248,22 @@ The statistics are printed by ``tclsh tools/mc_stats.tcl build/signoff/sc2to1/sp
      - abs(mean) + 3 sigma
      - Worst sample
    * - threshold_mv (the larger sense)
-     - +0.53 mV
-     - 6.73 mV
-     - 20.72 mV
-     - -14.44 mV (sample 163)
+     - -0.22 mV
+     - 7.03 mV
+     - 21.32 mV
+     - -20.01 mV (sample 122)
    * - threshold_rise_mv
-     - +0.62 mV
-     - 5.29 mV
-     - 16.50 mV
-     - -14.44 mV (sample 163)
+     - +0.04 mV
+     - 5.72 mV
+     - 17.18 mV
+     - -20.01 mV (sample 122)
    * - threshold_fall_mv
-     - +0.17 mV
-     - 5.26 mV
-     - 15.95 mV
-     - +14.42 mV (sample 63)
+     - -0.49 mV
+     - 5.04 mV
+     - 15.63 mV
+     - +16.26 mV (sample 124)
 
-On that earlier comparator the 30 samples of CI put the mean 2.8 mV higher than the 200 do, and the sigma about the same, so row 4 was missed either way, by 2.3 mV in CI and by 0.7 mV over 200 samples. make mc RUNS=200 has not run on the comparator with the second rescue taps. comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are missed, and stand in signoff/pending with 19.16 mV (R26 on the standard error of a 30-sample sigma).
+Over 200 samples the figure is 21.32 mV, so row 4 (20 mV) is missed by 1.3 mV although the 30 samples that signoff judges meet it. The mean stays near zero; the sigma of the larger sense rises from 6.38 to 7.03 mV, which is inside the standard error of a 30-sample sigma (R26). This stands in signoff/pending as monocap:study:comp_mc200. The earlier comparator (commit e32dc07, before the second rescue taps) gave 20.72 mV over the same 200 seeds, with a mean of +0.53 mV and a sigma of 6.73 mV. comp_threshold_row1 (12 mV) and the stretch row comp_resolution (10 mV) are missed, and stand in signoff/pending with 19.16 mV.
 
 The same 30 seeds at ss_cold and at ff_hot (``signoff sim signoff/sc2to1.toml comp --corner ss_cold --samples 30``, and the same with ff_hot, run by hand on the extracted comparator of commit e75631f, 2026-12-23; rows comp_threshold and comp_threshold_row1 judge tt only):
 
@@ -391,7 +391,13 @@ The plan's second rescue tap was tried against the stall level first as hand edi
 - stages 6 and 5: both races asked at 0.632 V, and 0.630 and 0.620 V asked in the falling race as before;
 - stages 4 and 3: both races asked at 0.632, 0.630 and 0.620 V, and 0.780 and 0.700 V asked as before.
 
-Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so the layout takes stages 4 and 3. The CI ladder now also judges 0.632 V at ss_cold, a stall level of the fine ladder, beside its band points (tools/ladder.tcl, stall_levels). On the comparator as built (commit cd20d5c) the fine ladder ran at ss_cold from 0.780 to 0.580 V (LADDER_BOTTOM=0.58, 2026-12-23): no level failed; every judged level asked in at least one race, the rising race did not ask at 0.628 to 0.618 V, and 0.748 V, 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. 0.748 V came out beyond because the operating point left pout_r1 at 0.29 V before the first edge, although in a separate run stage 32 arrived about 0.25 us after the first edge; the ladder has no state for such a level (a listed miss in tests/test_ladder.tcl). The fine ladder has not run on the comparator as built at tt, at ff_hot, or below 0.58 V at ss_cold, so all of this stays in signoff/pending (monocap:study:ladder_fine).
+Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so the layout takes stages 4 and 3. The CI ladder now also judges 0.632 V at ss_cold, a stall level of the fine ladder, beside its band points (tools/ladder.tcl, stall_levels). On the comparator as built (commit cd20d5c) the fine ladder ran at ss_cold from 0.780 to 0.580 V (LADDER_BOTTOM=0.58, 2026-12-23): no level failed; every judged level asked in at least one race, the rising race did not ask at 0.628 to 0.618 V, and 0.748 V, 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. 0.748 V came out beyond because the operating point left pout_r1 at 0.29 V before the first edge, although in a separate run stage 32 arrived about 0.25 us after the first edge; the ladder has no state for such a level (a listed miss in tests/test_ladder.tcl). Then the fine ladder ran whole on the comparator as built (``LADDER_STOP=0 LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim signoff/sc2to1.toml ladder --corner C --samples 0``, the command of ``make ladder-fine`` for one corner, in clean clones of commit be7262d, one corner to a shared core, 2026-12-24; 65, 73 and 43 minutes at tt, ss_cold and ff_hot). No level failed, and no level from 0.81 to 0.90 V asked, at any corner:
+
+- tt: 171 levels asked in both races; 0.484 to 0.474 V were beyond; 0.426 V was static and asked, and the 13 levels below it are inferred. The level 0.506 V that was beyond on commit e75631f arrived and asked.
+- ff_hot: 139 levels asked in both races; 0.502 to 0.492 V were beyond; 0.490 V was static and asked, and 45 levels are inferred.
+- ss_cold: 72 levels asked in both races and 0.628 to 0.618 V in the falling race only; 0.748 V, 0.640 to 0.636 V and every level from 0.616 to 0.452 V were beyond; 0.450 V was static and asked, and 25 levels are inferred.
+
+A beyond level is one whose stage 32 does not reach its pin within the 10 us hold, and neither ladder judges it, so the 83 levels from 0.616 to 0.452 V at ss_cold and the beyond levels at tt and ff_hot stay unjudged. That stays in signoff/pending (monocap:study:ladder_fine).
 
 Planted faults
 --------------
@@ -441,6 +447,8 @@ Measured on this machine (8 cores) in the run above: the whole ``signoff run`` t
 
 On two cores (``taskset -c 6,7 .ci/run`` on a clean clone of commit e32dc07, 2026-12-23, with other runs on the remaining six cores) CI took 77.9 minutes and 131 CPU-minutes: setup, gds, tests and the ring check 48 s, and ``signoff run`` 4626 s, of which drc, lvs and pex 204 s, spec 2298 s and faults 2327 s (stage_missized, a second comp bench of 30 samples, is most of it; rescue_cut stopped its ladder at 0.70 V at ss_cold and 0.54 V at tt). That is over the 60 minutes asked, but six other runs shared the machine; the CI run on record for commit e75631f ended in 2460 s, inside the 60 minutes. The comp bench's own CPU time is what stays in signoff/pending (monocap:ci:budget).
 
+With the second rescue taps, ``.ci/run`` on a clean clone of commit be7262d (started on cores 0 and 1, 2026-12-23; after 19 minutes its affinity was widened to every core, once signoff had set its worker count from the two) took 83.0 minutes and 152 CPU-minutes, with signoff 4918 s: spec 2248 s and faults 2669 s, rescue2_cut being a third ladder fault. The CI run on record for be7262d ended in 2559 s.
+
 The run of commit cd20d5c (five cores, 2026-12-23, with other hand runs on the machine, some on the same cores) took, as the sum of each bench run's time from its deck to its last file: comp 31.9 min, decide 20.0 min, ladder 34.3 min and dline 1.2 min, with spec 1305 s of wall time. The comparator with the second rescue taps has two more arbiters, two more shifters and four more pins to simulate, and the sharing of cores inflates these figures; they were not measured alone.
 
 The comp bench is five or more times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops it at its first failing level, so rescue_cut costs a fraction of a ladder.
@@ -448,7 +456,7 @@ The comp bench is five or more times the 4 CPU-minutes asked. A run of the searc
 Not run
 -------
 
-- ``make ladder-fine`` whole on the comparator with the second rescue taps (above); before them it ran at tt and ff_hot whole and at ss_cold down to 0.584 V.
-- ``make mc RUNS=200``, and the 30 samples at ss_cold and ff_hot, on the comparator with the second rescue taps; the figures above are of commits e32dc07 and e75631f.
+- A ladder that judges the beyond levels (a hold past 10 us, or a judgment from the first edge's own race).
+- The 30 samples at ss_cold and ff_hot on the comparator with the second rescue taps; the figures above are of commit e75631f.
 - A planted coupling fault in the level shifter (R27).
 - The larger line stage of R32 to R38 in layout; only its schematic runs were made.

@@ -1,7 +1,7 @@
 Design review of sc2to1
 =======================
 
-The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). A second round after the extracted delay line redid the comparator and start-up sections (R14 to R18), the change of the race flip-flops to arbiters had a review of its own (R19 to R25), and so did the level shifters that take the arbiter outputs directly (R26 to R31). A proposed larger delay-line stage, with the VOP2 tap at stage 24, had a review before any design work (R32 to R38); it is not built, so its findings name the runs that the change would need. Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
+The plan was worked through at its worst corners before design work began, in three passes: normal operation, limits and mode changes, and budgets. A later reading of the plan against the specification added four cases (R10 to R13). A second round after the extracted delay line redid the comparator and start-up sections (R14 to R18), the change of the race flip-flops to arbiters had a review of its own (R19 to R25), and so did the level shifters that take the arbiter outputs directly (R26 to R31). A proposed larger delay-line stage, with the VOP2 tap at stage 24, had a review before any design work (R32 to R38); it is not built, so its findings name the runs that the change would need. So did a proposed start-up counter of four forced decisions in place of six, against the missed row startup_peak (R39 to R42); after a study on the extracted converter it is built. Each finding below keeps its failing case, the change made to the plan and the test or run that covers it. Where that test belongs to a block that is not built yet, its row stands in signoff/pending until the block exists.
 
 Findings
 --------
@@ -39,7 +39,7 @@ Findings
      - In a 2:1 cell the VIN current is about half the output current whatever the switch resistance, so efficiency is about 2 VOUT / VIN less overhead. With switches at a quarter of their width the study gave 0.77 to 0.80 V at 100 uA and 82 to 89%. Row 2 fails only below about 0.5 V.
      - medium
      - None to the design. The row-2 fault entry stays as a listed miss with this calculation, the row-1 entry is kept and listed if it passes, and a row-5 entry catches the fault (63 to 85 mV of droop in the study).
-     - Three fault entries on eff_100u, vout_100u and droop (pending: monocap:fault:*_quarter_width).
+     - Three fault entries on eff_100u, vout_100u and droop (pending: monocap:fault:eff_quarter_width, vout_quarter_width and droop_quarter_width).
    * - R6
      - The array draws under 1 uA, so after start-up VOUT sat at 0.84 to 0.89 V for the whole pattern, and a clean read said nothing about the array at 0.8 V or at the full-load dips.
      - medium
@@ -89,7 +89,7 @@ Findings
      - The rescue tap aliases too, at four times lower line speed. By extrapolation its bands meet VOP1 bands near 0.613 to 0.626 V at ss_cold and 0.45 V at tt, where neither decision asks for charge, so an overload that drags VOUT there can leave the converter stalled.
      - medium
      - Points in the middle of each predicted band of stage 32 and of the rescue tap join the CI ladder, and a ladder in 2 mV steps from 0.4 to 0.78 V runs outside CI. A band that remains is listed with its range; a second rescue tap is the answer held in reserve.
-     - The band points of bench ladder, and make ladder-fine (run of 2026-12-23 on commit e75631f, doc/comparator.rst, Rescue and alias ladder): no stall at tt or ff_hot; at ss_cold 0.632 V asked in neither race. Second rescue taps at stages 4 and 3 (stage 2 arrives 3 ns after the edge there and never fires) made it ask in hand edits of the extracted netlist and are built; the CI ladder judges 0.632 V at ss_cold and fault rescue2_cut cuts the second taps. The fine ladder has not run again on the comparator as built (pending: monocap:study:ladder_fine).
+     - The band points of bench ladder, and make ladder-fine (run of 2026-12-23 on commit e75631f, doc/comparator.rst, Rescue and alias ladder): no stall at tt or ff_hot; at ss_cold 0.632 V asked in neither race. Second rescue taps at stages 4 and 3 (stage 2 arrives 3 ns after the edge there and never fires) made it ask in hand edits of the extracted netlist and are built; the CI ladder judges 0.632 V at ss_cold and fault rescue2_cut cuts the second taps. On the comparator as built (clean clones of be7262d, 2026-12-24) the fine ladder ran whole at the three corners and no level failed; levels beyond the 10 us hold, 0.616 to 0.452 V at ss_cold among them, are judged by neither ladder (pending: monocap:study:ladder_fine).
    * - R16
      - At ss_cold and 0.68 V with the rescue removed, the first race of each sense starts from a static line and reads "not arrived", so a level held long enough showed a request although later periods stall. The 20 mV steps also miss the predicted deep bands.
      - high
@@ -99,7 +99,7 @@ Findings
      - Sixteen forced start-up decisions end at 0.898 V with no load, and the charge above 0.824 V takes over 200 us to decay with only the array on VOUT.
      - medium
      - Six forced decisions, which end near 0.81 V with no load and 0.76 V at 100 uA and cap-low, above the rescue threshold.
-     - The sequencer bench and the sram bench start-up (pending: monocap:cell:sequencer, monocap:bench:sram).
+     - Bench seq (the forced decisions after EN rises, and again after EN falls during them; row seq_errors), bench startup (rows startup_peak and startup_handover at every corner; on an earlier state of this change that is not in the history the sequencer took only every other decision, because its delay elements swallowed the short STROBE after rising races; with the latched clock (CI run of commit 2f285ee) the six decisions ended at 0.854 to 0.865 V with no load, above the 0.81 V estimated here, and the peak reached 0.854 to 0.875 V, over startup_peak; the counter now forces four decisions, reviewed in R39 to R42, and the peak is 0.809 to 0.812 V (doc/converter.rst, Bench startup)) and the sram bench's start-up at 100 uA (pending: monocap:bench:sram).
    * - R18
      - With VOUT 5 mV below VREF only VOP1 changes, because VOP2 flips 34 to 117 mV lower, so the paths of VOP2 and the rescue were never timed against the budget.
      - medium
@@ -163,20 +163,20 @@ Findings
    * - R30
      - There is no defined DC state. At the operating point the shifters of arbiters in reset settle at balance (both internal nodes near 1.1 to 1.2 V) and stay there through 20 us, drawing up to 18 uA at ff_hot until the first race of their sense.
      - low
-     - The benches judge currents only after a race of each sense. In the converter the sequencer forces the first six decisions after EN (R17), so the first random decision is not used.
-     - comp_vin_idle on bench decide; the sequencer's start-up case (pending: monocap:cell:sequencer).
+     - The benches judge currents only after a race of each sense. In the converter the sequencer forces the first decisions after EN (six by R17, four since R39), so the first random decision is not used.
+     - comp_vin_idle on bench decide; bench startup, whose first four decisions after EN are forced (rows startup_peak and startup_handover).
    * - R31
      - By extrapolation of the ss_cold table the rescue aliases from about 0.634 to 0.609 V. Near 0.633 V about 1 mV gives "no" on all three decisions, and about 9 mV gives VOP2 alone, for which the sequencer has no action. The 20 mV ladder steps over both.
      - low
      - The sequencer treats VOP2 alone as a request, and the fine ladder steps by 2 mV.
-     - make ladder-fine (outside CI; at ss_cold 0.632 V gave no request in either race, doc/comparator.rst); the sequencer (pending: monocap:cell:sequencer).
+     - make ladder-fine (outside CI; at ss_cold 0.632 V gave no request in either race on commit e75631f, and with the second rescue taps, on be7262d, every judged level from 0.628 to 0.618 V asked in the falling race, doc/comparator.rst); bench seq, whose third decision is VOP2 alone and toggles three slices (row seq_errors).
    * - R32
      - With the larger stage (stacked nfets W 0.84 L 0.5) the first alias band of VOP1 at ss_cold moves to 0.573 to 0.609 V. At 0.68 V the output race takes about 225 ns, far from the 574 ns at which aliasing starts, and the rescue fires only below 0.647 V, so a cut rescue flag cannot fail the ladder at 0.68 V.
      - medium
      - The rescue_cut fault is expected to fail at the 0.58 and 0.60 V ladder points at ss_cold, and the intact design must pass at both.
      - Not built. The rescue_cut [[fault]] on spec:comp_alias would be run again with the new stage.
    * - R33
-     - Row 4 was argued at tt only. With the larger stage the review's schematic lines alone gave a threshold sigma of 2.2 to 2.4 mV at tt but 3.3 to 3.4 mV at ss_cold, where the pfets now carry 88% of the line variance; with the pins, the arbiters and the 2.8 mV that the extracted comparator showed beyond its parts it estimated |mean| + 3 sigma near 18 mV at ss_cold. The gate area grows 6.7 times, not four.
+     - Row 4 was argued at tt only. With the larger stage the review's schematic lines alone gave a threshold sigma of 2.2 to 2.4 mV at tt but 3.3 to 3.4 mV at ss_cold, where the pfets now carry 88% of the line variance; with the pins, the arbiters and the 2.8 mV that the extracted comparator showed beyond its parts it estimated abs(mean) + 3 sigma near 18 mV at ss_cold. The gate area grows 6.7 times, not four.
      - medium
      - Run the 30-sample comp bench on the schematic at ss_cold and ff_hot before layout; above 17 mV at ss_cold, enlarge the pin devices, whose share grows as the gain falls from 1140 to 476 ps/mV.
      - Not built. Schematic run of 2026-12-23 (a copy of commit e75631f with sinv's nfets at 0.84/0.5 and the comparator at -tap 24; ``signoff sim signoff/sc2to1.toml comp --schematic --corner C --samples 30``): abs(mean) + 3 sigma 9.74 mV at tt and 9.45 mV at ff_hot; 78.9 mV at ss_cold, because in sample 28 the rising race never asked, down to -127.5 mV, where the search gave up, while the other 29 samples lay from -6.8 to +8.3 mV. The same seeds on the schematic of the present stage gave 16.30 mV at tt, against 22.26 mV extracted. Sample 28 at ss_cold is not explained.
@@ -205,6 +205,26 @@ Findings
      - low
      - Time decision_ns over the 30 samples at ss_cold.
      - Not built. Schematic run of 2026-12-23 (as R33, bench decide, nominal): 71.95 ns at ss_cold, against 76.03 ns for the schematic of the present stage, which decides in 128.4 ns extracted, so the schematic does not support the estimate of 114 ns; its strobe margin was 0.87 ns, under the 1 ns of comp_strobe. The samples were not run.
+   * - R39
+     - With four forced decisions and no load at ss_cold, the fifth decision sees about 0.809 V while some 20 mV of charge is still landing; an offset of +9 mV or more (row 4 allows 20 mV), or a stale stage-32 reading, makes it ask for two slices, and the peak becomes 0.848 V, or 0.857 V if VOP2 also reads stale, over the 0.85 V of startup_peak. VOUT then ends near 0.83 V, not the 0.81 V that the changed plan gives, above the 0.824 V of row 1's window.
+     - medium
+     - State the end level as 0.83 V, give startup_handover an end window, let the first decision after the forcing ask for VOP1 at most, and shorten the slice settling at ss_cold (the review's per-slice model: a path of 1 kohm in place of 2.4 kohm takes the peak from 0.845 to 0.813 V).
+     - Built: the counter forces four decisions. Study on the extracted converter (doc/converter.rst, Start-up study): with no load the peak was 0.809, 0.811 and 0.812 V at tt, ss_cold and ff_hot and VOUT ended near 0.81 V, inside row 1's window; the creep at ss_cold after the last toggle was about 6 mV, not the review's 20 mV. With VREF at 0.82 V, standing for a +20 mV offset, the peak was 0.835 V at ss_cold and 0.831 V at tt. Bench startup on the built cell: row startup_peak, 0.809 to 0.812 V (doc/converter.rst, Bench startup). The worst of the 30 comp samples as a netlist was not run (pending: monocap:study:startup_cases).
+   * - R40
+     - With four forced decisions and 100 uA drawn from EN rise at ss_cold and cap-low, from 0 V, the hand-over comes at 0.669 to 0.710 V (0.660 to 0.702 V at 120 uA), at the rescue threshold and the first VOP1 alias band, while the output line still carries edges launched at 0.42 to 0.62 V, the range that no ladder judged. The static ladder asked at every level from 0.650 to 0.780 V, but each missed decision costs about 19 mV, and three misses reach the levels where the rising race did not ask (0.646 to 0.616 V). Six forced decisions cross these levels without the comparator. At tt the hand-over is at 0.713 V or more, clear of every band.
+     - high
+     - Cannot be settled by hand. If a loaded start misses a decision, no fixed count meets both startup_peak and the loaded start, and the lever is the slice settling at ss_cold: by the review's model, with it near 0.5 us five forced decisions peak at 0.841 to 0.845 V and hand over above 0.73 V.
+     - Built with R39. Study on the extracted converter with four forced decisions at ss_cold (doc/converter.rst, Start-up study): with 100 uA from EN rise from the EN-low operating point the hand-over came at 0.759 V; with 120 uA and VOUT held at 0 V at 0.697 V, where VOP1 and VOP2 both asked at the first two free decisions and no decision was missed, and VOUT regulated from 6.4 us; with VREF at 0.78 V as well, standing for a -20 mV offset, the hand-over and the first two requests were the same and VOUT regulated about 0.78 V from 3.4 us. The sram bench's start-up (pending: monocap:bench:sram) and a comp bench case that ramps VOUT from 0.45 to 0.72 V over 2 us before its hold (pending: monocap:study:startup_cases) were not run.
+   * - R41
+     - EN low puts every slice of phase 1 into phase 2 at once, which is as many toggles at once. At tt with twelve slices in phase 1 at 0.783 V, VOUT jumps to about 0.953 V (0.935 V at ss_cold), and to about 0.966 V after the hand-over; a restart then begins above 0.9 V whatever the forced count. This holds for the plan as built, not only for the change.
+     - medium
+     - EN low opens the switches of the slices in phase 1 and keeps their phase bits, or the counter drops its remaining forced decisions after the first race in which stage 32 and both rescue taps read "arrived".
+     - Not built. Study runs with EN low from 2.0 to 3.0 us, just after the fourth forced decision, on the cell with four forced decisions: VOUT rose from 0.71 V to 0.939 V at tt and from 0.756 V to 0.901 V at ss_cold (doc/converter.rst, Start-up study). The 20 us pulse and the pulse in steady state were not run, and the fix is not built (pending: monocap:study:en_low_dump).
+   * - R42
+     - sf_cold and fs_hot, where sram_pattern is judged in the five-corner run, have no EN-low VOUT, rescue threshold or alias bands in the plan; fs_hot has cap-low MiM and about 19 mV of sag a decision at 100 uA, so its loaded hand-over may be as close as at ss_cold.
+     - low
+     - Measure the delay-line table and the EN-low VOUT at both corners.
+     - Not built. The comp ladder and the sram bench in make spec (pending: monocap:study:five_corners, monocap:make:spec).
 
 The review of R19 to R25 worked from the specification and the changed plan only. Its copy of the plan lacked the unchanged section on start-up and slow output lines, through an error in cutting the changed text out, so its start-up findings (in R21) rest on the rest of the plan.
 
@@ -213,3 +233,5 @@ The review of R26 to R31 worked from the specification and the changed plan only
 The figures of R10 and R13 are reproduced by ``python3 tools/bank_study.py --study ../shared/studies/pfm_bank.py offset`` and ``... window``, which read the shared behavioural study by hand and are not run in CI.
 
 The review of R32 to R38 worked from the specification and the changed plan only. Its line was a schematic of 32 stages with the wiring of one extracted stage, in signoff's corner models, which gave 74.4 ns at ss_cold and 0.80 V against the changed plan's 74.7 ns; its pins and arbiters were stand-ins with sizes of its own. It also found that at fs_hot (make spec) each line leaks 4.7 uA with either stage, not the 2.4 uA that the plan gives for ff_hot; that figure is for the five-corner run, which is not run yet (pending: monocap:study:five_corners). The larger stage was not built in this round, so comp_threshold and comp_decision stand in signoff/pending with the figures of the present stage.
+
+The review of R39 to R42 worked from the specification and the changed plan only, by hand calculation, with no simulation: it fitted the lift of a forced decision to the measured steps of bench startup (a lift of 0.36 of the gap to 0.9 V for each decision of three toggles at tt and ff_hot, and 0.36 to 0.41 at ss_cold, where its model of slow slices lands charge late), and took the alias bands and the rescue threshold from the plan's table of stage arrivals. Its figures for four and five forced decisions are those extrapolations; only the six-decision figures are measured. It compared two other changes at ss_cold with no load: five forced decisions of three slices peak near 0.857 V (0.840 V at its lower bracket) and six whose last two force VOP1 alone near 0.861 V (0.845 V), both over startup_peak, while both hand over a loaded start above 0.73 V. A study on the extracted converter then ran four forced decisions at three corners with no load, with VREF at 0.82 V at tt and ss_cold, and at ss_cold with 100 uA from the EN-low operating point and with 120 uA from 0 V (R39, R40). None of its runs peaked over 0.85 V or missed a decision, so the counter was changed to four forced decisions; the review's fix of R39 that lets the first decision after the forcing ask for VOP1 at most was not needed in these runs and is not built.

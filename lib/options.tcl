@@ -2,9 +2,11 @@
 
 namespace eval monocap {
 
-    # spec is a list of {option kind low high ?default?}. kind is "int"
-    # (low..high), or "choice" with the allowed words in low and high unused.
-    # An option without a default is required.
+    # spec is a list of {option kind low high ?default? ?step?}. kind is
+    # "int" (low..high), "um" (a decimal length in um, low..high, a whole
+    # multiple of step, by default the 0.005 um grid), or "choice" with the
+    # allowed words in low and high unused. An option without a default is
+    # required.
     proc parse_options {command spec words} {
         if {[llength $words] < 1} {
             error "$command: missing NAME, the cell to build"
@@ -22,6 +24,9 @@ namespace eval monocap {
         while {[llength $rest] > 0} {
             set option [lindex $rest 0]
             if {![dict exists $allowed $option]} {
+                if {[dict size $allowed] == 0} {
+                    error "$command: unknown option '$option', the command takes none"
+                }
                 error "$command: unknown option '$option', allowed: [join [dict keys $allowed] {, }]"
             }
             if {[llength $rest] < 2} {
@@ -36,7 +41,7 @@ namespace eval monocap {
         foreach entry $spec {
             set option [lindex $entry 0]
             set default [lindex $entry 4]
-            set entry [resolve_bounds [lrange $entry 0 3] $values]
+            set entry [resolve_bounds $entry $values]
             if {[dict exists $given $option]} {
                 set value [dict get $given $option]
             } elseif {$default ne {}} {
@@ -63,7 +68,7 @@ namespace eval monocap {
             }
             lappend bounds $bound
         }
-        return [list $option $kind {*}$bounds]
+        return [lreplace $entry 2 3 {*}$bounds]
     }
 
     proc describe_range {entry} {
@@ -71,6 +76,7 @@ namespace eval monocap {
         switch -- $kind {
             int     { return "$option takes an integer from $low to $high" }
             choice  { return "$option takes one of: [join $low {, }]" }
+            um      { return "$option takes [um_range $entry]" }
         }
         error "describe_range: unknown kind '$kind' for $option"
     }
@@ -95,8 +101,44 @@ namespace eval monocap {
                 }
                 return $value
             }
+            um {
+                set nm [um_to_nm $value]
+                if {$nm eq {}} {
+                    error "$command: $option must be [um_range $entry], got '$value'"
+                }
+                set step [expr {[lindex $entry 5] eq {} ? 5 : [um_to_nm [lindex $entry 5]]}]
+                if {$nm < [um_to_nm $low] || $nm > [um_to_nm $high] || $nm % $step != 0} {
+                    error "$command: $option must be [um_range $entry], got $value"
+                }
+                return [expr {$nm / 1000.0}]
+            }
         }
         error "$command: unknown kind '$kind' for $option"
+    }
+
+    proc um_range {entry} {
+        lassign $entry option kind low high - step
+        if {$low == $high} {
+            return "$low um, the only size drawn"
+        }
+        if {$step eq {}} {
+            return "a length in um from $low to $high"
+        }
+        return "a length in um from $low to $high in steps of $step"
+    }
+
+    # A plain decimal in um as whole nanometres, or empty for any other
+    # form. Finer than 1 nm is off every grid, so it reads as empty too.
+    proc um_to_nm {value} {
+        if {![regexp {^([0-9]+)(\.([0-9]+))?$} $value - whole - fraction]} {
+            return {}
+        }
+        set fraction [string trimright $fraction 0]
+        if {[string length $fraction] > 3} {
+            return {}
+        }
+        set fraction [string range ${fraction}000 0 2]
+        return [expr {[scan $whole %d] * 1000 + [scan $fraction %d]}]
     }
 
     proc check_cell_name {command name} {

@@ -198,4 +198,101 @@ namespace eval monocap {
         paint_box via2 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
         paint_box metal3 [expr {$x - $m3}] [expr {$y - $m3}] [expr {$x + $m3}] [expr {$y + $m3}]
     }
+
+    # ROW CELLS
+    # One row of VIN leaves that share the rails, under one routing
+    # channel, as the phase driver and the sequencer are drawn.
+    variable row_cell_sizes {
+        port_length 0.3
+        port_width 0.2
+        rail_height 0.4
+        rail_tab 0.4
+    }
+
+    proc row_cell_size {key} {
+        variable row_cell_sizes
+        return [expr {round([dict get $row_cell_sizes $key] * 200)}]
+    }
+
+    # Checks every leaf of the row and that all share one height. Returns
+    # the outlines by leaf and the height.
+    proc row_leaves {command row} {
+        set outlines [dict create]
+        foreach entry $row {
+            lassign $entry - leaf pins
+            if {![dict exists $outlines $leaf]} {
+                dict set outlines $leaf [check_leaf $command $leaf [concat [dict keys $pins] VDD VSS]]
+            }
+        }
+        set height {}
+        dict for {leaf outline} $outlines {
+            set tall [expr {[dict get $outline top] - [dict get $outline bottom]}]
+            if {$height eq {}} {
+                set height $tall
+            } elseif {$tall != $height} {
+                error "$command: leaf cell $leaf is [format %.2f [expr {$tall * 0.005}]] um tall, the row needs [format %.2f [expr {$height * 0.005}]] um"
+            }
+        }
+        return [list $outlines $height]
+    }
+
+    # Places the row, routes it and adds the ports: every signal port of
+    # ports (all but the last two, VIN and VSS) leaves the top edge on
+    # metal2 in the column of its first pin, an input when it is in inputs
+    # and an output otherwise.
+    proc draw_row_cell {command row outlines height ports inputs {labels {}}} {
+        lassign [place_row $row $outlines 0 0] right pins
+        set signals [lrange $ports 0 end-2]
+
+        # CHANNEL
+        set below {}
+        set columns [dict create]
+        foreach pin $pins {
+            lassign $pin net x y
+            lappend below [list $net $x $y below]
+            if {$net in $signals && ![dict exists $columns $net]} {
+                dict set columns $net $x
+            }
+        }
+        set above {}
+        foreach port $signals {
+            if {![dict exists $columns $port]} {
+                error "$command: no leaf pin carries port $port"
+            }
+            lappend above [list $port [dict get $columns $port] 0 above]
+        }
+        lassign [plan_channel $command "the channel over the row" [concat $below $above]] channel tracks
+        set top [expr {$height + $channel}]
+        set above [lmap terminal $above {lreplace $terminal 2 2 $top}]
+        draw_channel [concat $below $above] $tracks $height $labels
+        foreach pin $pins {
+            lassign $pin - x y
+            via1_pad $x $y
+        }
+
+        # PORTS
+        set length [row_cell_size port_length]
+        set half [expr {[row_cell_size port_width] / 2}]
+        set index 0
+        foreach port $signals {
+            incr index
+            set x [dict get $columns $port]
+            set direction [expr {$port in $inputs ? "input" : "output"}]
+            add_port $index $port metal2 [list [expr {$x - $half}] [expr {$top - $length}] [expr {$x + $half}] $top] 0 $direction signal
+        }
+        set rail [row_cell_size rail_height]
+        set tab [row_cell_size rail_tab]
+        add_port [incr index] VIN metal1 [list 0 [expr {$height - $rail}] $tab $height] 0 inout power
+        add_port [incr index] VSS metal1 [list 0 0 $tab $rail] 0 inout ground
+        select clear
+    }
+
+    proc row_body {row} {
+        set lines {}
+        foreach entry $row {
+            lassign $entry instance leaf pins
+            lappend lines "$instance [join [dict values $pins]] VIN VSS $leaf"
+        }
+        return $lines
+    }
 }

@@ -147,3 +147,97 @@ proc harness::builds {name script} {
     }
     return $folder
 }
+
+# Runs benches/BENCH in its own folder with header lines (stand-ins,
+# models, parameters) after its title, and returns the figures it printed
+# as a dict of name and list of values, with the log and the exit status.
+# files are copied beside the deck, and init, if given, is its .spiceinit.
+proc harness::bench {name bench header {files {}} {init {}}} {
+    variable root
+    set folder [folder $name]
+    foreach file $files {
+        file copy $file $folder
+    }
+    set lines [split [contents [file join $root benches $bench]] \n]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [lindex $lines 0]
+    puts $channel [join $header \n]
+    puts $channel [join [lrange $lines 1 end] \n]
+    close $channel
+    if {$init ne {}} {
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel $init
+        close $channel
+    }
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec timeout 120 ngspice -b run.sp 2>@1} log]
+    cd $here
+    set figures {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - figure value]} {
+            dict lappend figures $figure $value
+        }
+    }
+    return [dict create figures $figures log $log status $status]
+}
+
+# Header lines for a bench: the stand-in cell of tests/cases, if any, VDD
+# at 1.8 V and the given parameters.
+proc harness::stand_in {stand_in {parameters {}}} {
+    variable root
+    set header {}
+    if {$stand_in ne {}} {
+        lappend header ".include [file join $root tests cases $stand_in]"
+    }
+    lappend header ".param vdd=1.8"
+    dict for {parameter value} $parameters {
+        lappend header ".param $parameter=$value"
+    }
+    return $header
+}
+
+# Every value printed under name lies within tolerance of expected.
+proc harness::near {figures name expected tolerance} {
+    assert {[dict exists $figures $name]} "$name was not printed"
+    foreach value [dict get $figures $name] {
+        assert {abs($value - $expected) <= $tolerance} "$name = $value, expected $expected within $tolerance"
+    }
+}
+
+# Runs a command line as a user does, with its own time-out in seconds,
+# and returns a dict of status (the exit code) and output (stdout and
+# stderr). A command that cannot be started or is killed is an error.
+# Tcl appends its own line to the output of a program that exits
+# non-zero, and that line is dropped.
+proc harness::program {seconds command} {
+    set status [catch {exec timeout $seconds {*}$command 2>@1} output options]
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "[file tail [lindex $command 0]] did not run: $output"
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [dict create status $status output $output]
+}
+
+# The outcome of harness::program passed, and its output.
+proc harness::program_passes {outcome} {
+    assert {[dict get $outcome status] == 0} "exit [dict get $outcome status]: [dict get $outcome output]"
+    return [dict get $outcome output]
+}
+
+# The outcome of harness::program failed with output matching pattern.
+proc harness::program_fails {outcome pattern} {
+    assert {[dict get $outcome status] != 0} "passed where it must fail: [dict get $outcome output]"
+    assert {[string match -nocase $pattern [dict get $outcome output]]} \
+        "message does not match '$pattern': [dict get $outcome output]"
+}
+
+# One value lies within tolerance of expected.
+proc harness::near_value {value expected tolerance what} {
+    assert {abs($value - $expected) <= $tolerance} "$what = $value, expected $expected"
+}

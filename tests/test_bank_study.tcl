@@ -3,41 +3,27 @@ namespace eval bank_tests {
     variable stub [file join $harness::root tests cases bank_stub.py]
 }
 
-# Runs tools/bank_study.py with the stand-in in the given mode and returns
-# a dict of status (the exit code) and output (stdout and stderr).
+# Runs tools/bank_study.py with the stand-in in the given mode.
 proc bank_tests::run {mode arguments} {
     variable script
     set ::env(BANK_STUB) $mode
     try {
-        set status [catch {exec timeout 120 python3 $script {*}$arguments 2>@1} output options]
+        return [harness::program 120 [list python3 $script {*}$arguments]]
     } finally {
         unset ::env(BANK_STUB)
     }
-    if {$status != 0} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "bank_study did not run: $output"
-        }
-        set status [lindex $code 2]
-    }
-    return [dict create status $status output $output]
 }
 
 proc bank_tests::passes {mode arguments} {
-    set outcome [run $mode $arguments]
-    harness::assert {[dict get $outcome status] == 0} "exit [dict get $outcome status]: [dict get $outcome output]"
-    return [dict get $outcome output]
+    return [harness::program_passes [run $mode $arguments]]
 }
 
 proc bank_tests::fails {mode arguments pattern} {
-    set outcome [run $mode $arguments]
-    harness::assert {[dict get $outcome status] != 0} "passed where it must fail: [dict get $outcome output]"
-    harness::assert {[string match -nocase $pattern [dict get $outcome output]]} \
-        "message does not match '$pattern': [dict get $outcome output]"
+    harness::program_fails [run $mode $arguments] $pattern
 }
 
 proc bank_tests::near {value expected tolerance what} {
-    harness::assert {abs($value - $expected) <= $tolerance} "$what = $value, expected $expected"
+    harness::near_value $value $expected $tolerance $what
 }
 
 # Writes text to a file in a folder of its own and returns the path.

@@ -4,33 +4,7 @@ namespace eval comp_tests {}
 # given parameters, and returns the figures it printed as a dict of name
 # and list of values, plus the log.
 proc comp_tests::run {name bench parameters {stand_in comp_stub.spice}} {
-    set folder [harness::folder $name]
-    file copy [file join $harness::root benches search.ctl] $folder
-    set lines [split [harness::contents [file join $harness::root benches $bench]] \n]
-    set deck [file join $folder run.sp]
-    set channel [open $deck w]
-    puts $channel [lindex $lines 0]
-    if {$stand_in ne {}} {
-        puts $channel ".include [file join $harness::root tests cases $stand_in]"
-    }
-    puts $channel ".param vdd=1.8"
-    dict for {parameter value} $parameters {
-        puts $channel ".param $parameter=$value"
-    }
-    puts $channel [join [lrange $lines 1 end] \n]
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec timeout 120 ngspice -b run.sp 2>@1} log]
-    cd $here
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line - figure value]} {
-            dict lappend figures $figure $value
-        }
-    }
-    return [dict create figures $figures log $log status $status]
+    return [harness::bench $name $bench [harness::stand_in $stand_in $parameters] [list [file join $harness::root benches search.ctl]]]
 }
 
 proc comp_tests::near {figures name expected tolerance} {

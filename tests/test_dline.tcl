@@ -3,33 +3,11 @@ namespace eval dline_tests {}
 # Runs benches/dline.sp with a stand-in line from tests/cases and returns
 # the figures it printed as a dict of name and list of values, plus the log.
 proc dline_tests::run {name stand_in} {
-    set folder [harness::folder $name]
-    set bench [split [harness::contents [file join $harness::root benches dline.sp]] \n]
-    set deck [file join $folder run.sp]
-    set channel [open $deck w]
-    puts $channel [lindex $bench 0]
+    set header {}
     if {$stand_in ne {}} {
-        puts $channel ".include [file join $harness::root tests cases $stand_in]"
+        lappend header ".include [file join $harness::root tests cases $stand_in]"
     }
-    puts $channel [join [lrange $bench 1 end] \n]
-    close $channel
-
-    set status [catch {exec timeout 60 ngspice -b $deck 2>@1} log]
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line - figure value]} {
-            dict lappend figures $figure $value
-        }
-    }
-    return [dict create figures $figures log $log status $status]
-}
-
-proc dline_tests::near {figures name expected tolerance} {
-    harness::assert {[dict exists $figures $name]} "$name was not printed"
-    foreach value [dict get $figures $name] {
-        harness::assert {abs($value - $expected) <= $tolerance} \
-            "$name = $value, expected $expected within $tolerance"
-    }
+    return [harness::bench $name dline.sp $header]
 }
 
 # HAND VALUES
@@ -40,11 +18,11 @@ proc dline_tests::near {figures name expected tolerance} {
 # gains have opposite signs here. It leaks 0.8 V / 1 Mohm.
 harness::case "dline reports the hand values of a known line" {
     set figures [dict get [dline_tests::run dline_stub dline_stub.spice] figures]
-    dline_tests::near $figures race_rise_ns 6.9315 0.05
-    dline_tests::near $figures race_fall_ns 6.9315 0.05
-    dline_tests::near $figures ps_per_mv_rise 12.765 0.3
-    dline_tests::near $figures ps_per_mv_fall -12.579 0.3
-    dline_tests::near $figures leak_ua 0.8 0.01
+    harness::near $figures race_rise_ns 6.9315 0.05
+    harness::near $figures race_fall_ns 6.9315 0.05
+    harness::near $figures ps_per_mv_rise 12.765 0.3
+    harness::near $figures ps_per_mv_fall -12.579 0.3
+    harness::near $figures leak_ua 0.8 0.01
     harness::assert {[llength [dict get $figures leak_ua]] == 2} "leak_ua is not printed for both held states"
 }
 

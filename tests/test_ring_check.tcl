@@ -17,20 +17,11 @@ proc ring_tests::layout {name} {
 }
 
 # Runs the check and returns its exit status and output. A time-out or a
-# check that never started is an error. Tcl appends its own line to the
-# output of a program that exits non-zero, and that line is dropped.
+# check that never started is an error.
 proc ring_tests::check {gds args} {
     set tool [file join $harness::root tools ring_check.py]
-    set status [catch {exec timeout 60 [python] $tool $gds {*}$args 2>@1} output options]
-    if {!$status} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "ring_check did not run: $output"
-    }
-    regsub {\n?child process exited abnormally$} $output {} output
-    return [list [lindex $code 2] $output]
+    set outcome [harness::program 60 [list [python] $tool $gds {*}$args]]
+    return [list [dict get $outcome status] [dict get $outcome output]]
 }
 
 proc ring_tests::passes {gds cell gates} {

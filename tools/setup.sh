@@ -2,7 +2,7 @@
 # Installs the Debian packages that the project uses and checks the tools that come with the machine.
 set -euo pipefail
 
-packages="make tcl8.6 coreutils"
+packages="make tcl8.6 coreutils patch"
 missing=""
 for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
