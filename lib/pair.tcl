@@ -47,6 +47,11 @@ namespace eval monocap {
             error "$command: -rescue must be an even stage from 2 to [expr {$stages - 2}], got $rescue"
         }
 
+        # Only the pin loads hold second rescue taps.
+        if {$loads eq "none" && "-rescue2" in [dict keys [lrange $args 1 end]]} {
+            error "$command: -rescue2 is drawn only with -loads pins; a pair with -loads none has no second rescue taps"
+        }
+
         set leaf [check_leaf $command sinv {IN OUT VDD VSS}]
         foreach piece {pring_h pring_v pring_c} {
             check_leaf $command $piece {VSS}

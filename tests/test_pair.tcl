@@ -123,3 +123,9 @@ foreach piece {pring_h pring_v pring_c} {
         harness::assert {[harness::count {^[XMCRDQ]} $text] == 0} "the extracted piece holds a device"
     }} $piece]
 }
+
+# -rescue2 was once accepted and ignored with -loads none.
+harness::case "pair refuses -rescue2 without pin loads" {
+    pair_tests::refused rescue2_no_pins "p -style interdigitated -guard pring -rescue2 4" "*-rescue2 is drawn only with -loads pins*"
+    pair_tests::refused rescue2_loads_none "p -style interdigitated -guard pring -loads none -rescue2 2" "*-rescue2 is drawn only with -loads pins*"
+}

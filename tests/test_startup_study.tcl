@@ -26,6 +26,7 @@ harness::case "study copies the netlist and writes a deck with a load from EN ri
     harness::assert {[harness::count {^while k le 19$} $deck] == 1} "not 19 STROBE edges"
     harness::assert {[harness::count {^tran 1n 6u$} $deck] == 0} "the bench's own control is left"
     harness::assert {[harness::count {^\.param vdd=1\.8$} $deck] == 1} "the lines after the control are lost"
+    harness::assert {[harness::contents [file join $target .spiceinit]] eq "set num_threads=1\n"} "the deck does not run one thread"
 }
 
 foreach {name arguments pattern} {
@@ -107,6 +108,14 @@ foreach {name arguments pattern} {
     vout_high {-vout-start 0.9001} {*-vout-start*0 to 0.9*}
     option_unknown {-vdd 1.8} {*unknown option '-vdd'*}
     option_no_value {-vref} {*has no value*}
+    en_off_early {-en-off 0.2999 -en-on 1} {*-en-off*0.3 to stop_us*}
+    en_off_late {-en-off 6.001 -en-on 7} {*-en-off*0.3 to stop_us*}
+    en_off_garbled {-en-off 2.O -en-on 3} {*-en-off*}
+    en_on_too_soon {-en-off 2 -en-on 2.0099} {*-en-on*after -en-off*}
+    en_on_before_off {-en-off 3 -en-on 2} {*-en-on*after -en-off*}
+    en_on_nan {-en-off 2 -en-on NaN} {*-en-on*}
+    en_off_alone {-en-off 2} {*go together*}
+    en_on_alone {-en-on 3} {*go together*}
 } {
     harness::case "study refuses $name" [list apply {{name arguments pattern} {
         set target [file join [harness::folder study_$name] deck]
@@ -123,5 +132,32 @@ harness::case "study fails to set VREF in a deck without the bench's VREF line" 
     close $channel
     harness::assert {[catch {startup_study::write $source [file join $source deck] 0 6 -vref 0.82} message]} "it passed"
     harness::assert {[string match {*holds 0 lines*} $message]} "message: $message"
+    harness::assert {![file exists [file join $source deck]]} "a deck was left behind"
+}
+
+harness::case "study pulls EN low and raises it again" {
+    set target [file join [harness::folder study_en_pulse] deck]
+    startup_study::write $startup_study_tests::frame $target 0 14 -en-off 8 -en-on 9
+    set deck [harness::contents [file join $target run.sp]]
+    harness::assert {[harness::count {^Ven en 0 PWL\(0 0 200n 0 201n \{vdd\} 8000n \{vdd\} 8001n 0 9000n 0 9001n \{vdd\}\)$} $deck] == 1} "no EN pulse from 8 to 9 us"
+    harness::assert {[harness::count {^Ven } $deck] == 1} "two EN sources"
+}
+
+harness::case "study takes EN low from 0.3 us, to the end of the run, and back 10 ns later" {
+    foreach {name off on} {first 0.3 0.31 last 6 1000} {
+        set target [file join [harness::folder study_en_$name] deck]
+        startup_study::write $startup_study_tests::frame $target 0 6 -en-off $off -en-on $on
+        harness::assert {[harness::count {^Ven en 0 PWL\(0 0 200n 0 201n \{vdd\} } [harness::contents [file join $target run.sp]]] == 1} "EN $off to $on not set"
+    }
+}
+
+
+harness::case "study fails to pulse EN in a deck without the bench's EN line" {
+    set source [startup_study_tests::frame_with study_no_en {}]
+    set channel [open [file join $source run.sp] w]
+    puts -nonewline $channel [string map {"Ven en 0 PWL(0 0 200n 0 201n {vdd})\n" ""} [harness::contents [file join $startup_study_tests::frame run.sp]]]
+    close $channel
+    harness::assert {[catch {startup_study::write $source [file join $source deck] 0 6 -en-off 2 -en-on 3} message]} "it passed"
+    harness::assert {[string match {*holds 0 lines 'Ven*} $message]} "message: $message"
     harness::assert {![file exists [file join $source deck]]} "a deck was left behind"
 }
