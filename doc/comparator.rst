@@ -158,7 +158,7 @@ Every leaf is clean alone in signoff's drc and lvs. The guard-ring pieces pring_
 Tiler
 -----
 
-``monocap::comparator NAME ?-stages N? ?-rescue R? ?-rescue2 R2? ?-tap T?`` builds the pair NAME_pair and places it at the bottom, with two rows of leaves above it, the VREF row (the eight arbiters) and the VIN row (CLK buffer, nine level shifters and the decision logic). Nets run on met2 drops and met3 trunks in three channels: over the pair, between the rows and over the rows. A pair net of the VIN row alone (the launch node and the race-done pins) rises on one met2 drop past the end of the VREF row. The netlist is written from the arguments, never from the drawing.
+``monocap::comparator NAME ?-stages N? ?-rescue R? ?-rescue2 R2? ?-tap T?`` builds the pair NAME_pair and places it at the bottom, with two rows of leaves above it, the VREF row (the eight arbiters) and the VIN row (CLK buffer, nine level shifters and the decision logic). Nets run on met2 drops and met3 trunks in three channels: over the pair, between the rows and over the rows. A pair net of the VIN row alone (the launch node and the race-done pins) rises on one met2 drop past the end of the VREF row. The netlist is written from the arguments, never from the drawing. ``monocap::pair`` draws second rescue taps only with ``-loads pins``, and refuses ``-rescue2`` with ``-loads none``, which it once accepted and ignored.
 
 Measured figures
 ----------------
@@ -398,6 +398,15 @@ Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so 
 - ss_cold: 72 levels asked in both races and 0.628 to 0.618 V in the falling race only; 0.748 V, 0.640 to 0.636 V and every level from 0.616 to 0.452 V were beyond; 0.450 V was static and asked, and 25 levels are inferred.
 
 A beyond level is one whose stage 32 does not reach its pin within the 10 us hold, and neither ladder judges it, so the 83 levels from 0.616 to 0.452 V at ss_cold and the beyond levels at tt and ff_hot stay unjudged. That stays in signoff/pending (monocap:study:ladder_fine).
+
+Ramp into a hold
+~~~~~~~~~~~~~~~~
+
+Design review R40 asks whether the comparator still asks at every decision when a loaded start hands over near 0.70 V at ss_cold while the output line carries edges launched at 0.42 to 0.62 V, which no ladder level judges because each starts static. Bench ramp (benches/ramp.sp, run by hand) starts the line static at 0.45 V, ramps VOUT to 0.68, 0.70 or 0.72 V from 0.1 to 2.1 us, holds it to 12.1 us, and reads VOP1 and VOP2 50 ns before the next edge in each of the 24 races, as the ladder reads its judged period. It prints, for each level, the periods in which neither race asked (ramp_quiet_periods_68 and so on), the races in which neither VOP1 nor VOP2 asked (ramp_quiet_races), as the sequencer takes a request, and the races in which VOP1 did not ask (ramp_vop1_quiet_races). tests/test_ramp.tcl runs it on a stand-in whose requests stop below a level or within a time window, so the counts follow by hand.
+
+``signoff sim signoff/sc2to1.toml ramp --corner tt,ss_cold,ff_hot`` on the extracted comparator of commit befb87a, with the deck as committed in 6661280 (2026-12-25): every count is 0 at every corner and every level. VOP1 asked in all 24 races of each run. VOP2 asked in every race at tt and ss_cold; at ff_hot it did not ask once VOUT was held at 0.68 V or above, which is its own threshold there (VREF less the 122.8 mV VOP2 margin, 0.677 V), and VOP1 asked. Each of those runs is one nominal sample.
+
+Over 30 mismatch samples at ss_cold (``signoff sim signoff/sc2to1.toml ramp --corner ss_cold --samples 30``, same comparator and deck, 2026-12-25) no period went without a request in any sample at any level: ramp_quiet_periods is 0 throughout. Four races went without a request from VOP1 or VOP2, each the falling race read at 1.05 us, launched at 0.6 us while VOUT was ramping through about 0.52 V: at 0.68 V in samples 2, 11 and 26, and at 0.70 V in sample 11; the rising race of the same period asked each time. In the hold, VOP1 alone did not ask in the rising races of periods 3 to 11 in samples 9 and 24 at 0.70 V, in the falling races of periods 2 to 11 in sample 2 and of periods 4 to 11 in sample 8 at 0.72 V, and in one falling race of sample 20 at 0.70 V; VOP2 asked in every one of those races, so the sequencer would toggle three slices there where the nominal comparator asks for two. Mismatch thus moves a VOP1 alias band of one edge sense up into 0.70 to 0.72 V at ss_cold, where the nominal ladder finds none. The CI ladder runs the nominal comparator only; no ladder was run over samples, and the ramp over samples was not run at tt or ff_hot.
 
 Planted faults
 --------------

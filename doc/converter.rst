@@ -16,7 +16,7 @@ The cell is 1031.8 um wide and 2813.9 um tall (2.903 mm2), from the bottom:
 
 Each column has a 48 um channel on its left. Slice k's phase line leaves the slice on met3 at its left edge and turns down the channel on met2, at 2 um plus one micron for each row, to the routing channel. The VSS, VOUT and VIN straps are met4, 8 um wide at 12, 22 and 32 um into the channel, and every slice's met5 buses reach them through a via4. The left column's straps run down to the sequencer's rails and up to the output capacitor, whose TOP spine takes a met5 stub from VOUT and whose BOT plate a met3 stub from VSS.
 
-``signoff run signoff/sc2to1.toml`` in .ci/run on a clean clone of commit 5dbe6ef (2026-12-25) passed drc and pex for all 45 cells and lvs for all but the three guard-ring pieces of the tool rows in signoff/pending, and printed the area of the stretch row as 2.903 mm2 against 0.06 mm2 (2.905 mm2 in the run of 2f285ee, before the counter's NAND became an inverter and the sequencer 0.46 um narrower).
+``signoff run signoff/sc2to1.toml`` in .ci/run on a clean clone of commit befb87a (2026-12-25) passed drc and pex for all 45 cells and lvs for all but the three guard-ring pieces of the tool rows in signoff/pending, and printed the area of the stretch row as 2.903 mm2 against 0.06 mm2 (2.905 mm2 in a CI run of an earlier state of this change that is not in the history, before the counter's NAND became an inverter and the sequencer 0.46 um narrower).
 
 The comparator sits under the far end of the right column's flying capacitors. The switch banks and phase drivers of every slice lie within 45 um of the slice's left edge, so the delay-line pair is more than 250 um from the nearest of them (slice 8, at x 507.6 to 553 um), and only the routing channel and the capacitor array lie between them.
 
@@ -110,7 +110,7 @@ The whole sequencer is one row of VIN leaves under one routing channel (``monoca
 - Pointer decode. Four NAND gates on the low bits and four on the high bits, and one NOR for each slice, give d_k, high when the pointer is k.
 - Slice k. It toggles when go is high and the pointer is k or k-1, or when go3 is high and the pointer is k-2. A vmuxi then feeds the flip-flop with its own QB or Q, and a vinv and a vdrv drive the phase bit up to 2.4 mm across the converter.
 
-The delay on the clock is what lets the request settle. VOP1 reaches a flip-flop input through seven gates, two of them driving the 846 um row. With one delay element, the extracted sequencer at tt clocked 0.7 ns before gob had turned, and took a wrong toggle. With two, a hand run of the bench's first 460 ns at tt (ngspice on signoff's deck, the extracted sequencer of an earlier state of this change that is not in the history) saw gob settle 1.7 ns after VOP1 started to fall and clk rise 5.9 ns after STROBE. The delay elements then took STROBE itself, and they swallowed the comparator's STROBE after a rising race, which is low for only 4.2 ns at tt (6.2 ns after a falling race), so the converter took only every other decision (Bench startup, below). The latch in front of them keeps clk low from STROBE falling until two delay elements after it rises, however short the low pulse. A hand run of the first 460 ns of the seq deck at tt (ngspice on signoff's deck, the extracted sequencer with the latched clock, as in commit 2f285ee) saw clk fall 0.9 ns after STROBE fell and rise 7.75 ns after it rose, 1.85 ns later than before, which the edge-to-gate budget of row comp_latency will carry. The bench holds VOP1 and VOP2 only 1 ns ahead of STROBE, the minimum of row comp_strobe, while the comparator as built gives 3.15 to 3.73 ns (doc/comparator.rst).
+The delay on the clock is what lets the request settle. VOP1 reaches a flip-flop input through seven gates, two of them driving the 846 um row. With one delay element, the extracted sequencer at tt clocked 0.7 ns before gob had turned, and took a wrong toggle. With two, a hand run of the bench's first 460 ns at tt (ngspice on signoff's deck, the extracted sequencer of an earlier state of this change that is not in the history) saw gob settle 1.7 ns after VOP1 started to fall and clk rise 5.9 ns after STROBE. The delay elements then took STROBE itself, and they swallowed the comparator's STROBE after a rising race, which is low for only 4.2 ns at tt (6.2 ns after a falling race), so the converter took only every other decision (Bench startup, below). The latch in front of them keeps clk low from STROBE falling until two delay elements after it rises, however short the low pulse. A hand run of the first 460 ns of the seq deck at tt (ngspice on signoff's deck, the extracted sequencer with the latched clock, of an earlier state of this change that is not in the history, whose counter still forced six decisions) saw clk fall 0.9 ns after STROBE fell and rise 7.75 ns after it rose, 1.85 ns later than before, which the edge-to-gate budget of row comp_latency will carry. The bench holds VOP1 and VOP2 only 1 ns ahead of STROBE, the minimum of row comp_strobe, while the comparator as built gives 3.15 to 3.73 ns (doc/comparator.rst).
 
 Leaf vdffr
 ~~~~~~~~~~
@@ -202,7 +202,7 @@ Results
      - 0
      - seq_errors, at most 0: met
 
-The figures come from ``signoff sim signoff/sc2to1.toml seq --corner tt,ss_cold,ff_hot``, after ``make gds``, on the tree of commit 5dbe6ef, run before it was committed (2026-12-24), and from .ci/run on a clean clone of that commit, which gave the same (2026-12-25; table in doc/sc2to1_spec_table.md). The CI run of commit 2f285ee gave the same on the counter of six forced decisions and its decision list; there the bench's three corners ran side by side in 4.1 to 4.8 minutes each, from deck to log, while eight other runs shared the eight cores (a run of the same deck with fewer beside it took 11.3 CPU minutes in all). The same deck on the sequencer before its clock was latched, whose delay elements took STROBE directly, counted 118 wrong bits at tt (``signoff sim ... seq --corner tt`` on an earlier state of this change that is not in the history, with the new tools/seq_model.tcl and benches/seq.sp). In the hand run of the first 460 ns above, 30 s went to expanding the kit's models over the sequencer's 1,276 devices, and the transient took about 5 s for each decision.
+The figures come from ``signoff sim signoff/sc2to1.toml seq --corner tt,ss_cold,ff_hot``, after ``make gds``, on a working tree with the cells and benches of commit befb87a, run before they were committed (2026-12-24), and from .ci/run on a clean clone of befb87a, which gave the same (2026-12-25; table in doc/sc2to1_spec_table.md), in 3.7 to 4.5 minutes a corner from deck to log. A CI run of an earlier state of this change that is not in the history gave the same on the counter of six forced decisions and its decision list; there the bench's three corners ran side by side in 4.1 to 4.8 minutes each, from deck to log, while eight other runs shared the eight cores (a run of the same deck with fewer beside it took 11.3 CPU minutes in all). The same deck on the sequencer before its clock was latched, whose delay elements took STROBE directly, counted 118 wrong bits at tt (``signoff sim ... seq --corner tt`` on an earlier state of this change that is not in the history, with the new tools/seq_model.tcl and benches/seq.sp). In the hand run of the first 460 ns above, 30 s went to expanding the kit's models over the sequencer's 1,276 devices, and the transient took about 5 s for each decision.
 
 Bench startup
 -------------
@@ -217,7 +217,7 @@ The startup bench runs the extracted sc2to1 from EN low, with no load, VREF at 0
 
 The counts of decisions are printed only when all twelve STROBE edges were found. The tests run the bench on stand-in converters of PWL sources (tests/cases/startup_stub.spice, whose sequencer clock the test sets, and tests/cases/startup_stub_short.spice), with one idle decision (in either order with a request), none and all eight, requests of VOP1 and of VOP2 alone, a STROBE that stops after five edges, and a sequencer clock that follows only every other STROBE rise. Each run also leaves startup_wave.txt in its folder, which tools/wave_plot.tcl draws.
 
-The figures come from ``signoff sim signoff/sc2to1.toml startup --corner tt,ss_cold,ff_hot``, after ``make gds``, on the tree of commit 5dbe6ef, which made the counter force four decisions, run before it was committed (2026-12-24). The three corners ran side by side in 33 to 34 minutes each, from deck to log, on eight cores shared with five study runs and bench seq. ``signoff run signoff/sc2to1.toml`` in .ci/run on a clean clone of 5dbe6ef gave the same figures to every digit of its log (2026-12-25; table in doc/sc2to1_spec_table.md), in 22.8 to 24.6 minutes a corner.
+The figures come from ``signoff sim signoff/sc2to1.toml startup --corner tt,ss_cold,ff_hot``, after ``make gds``, on a working tree with the cells and benches of commit befb87a, whose counter forces four decisions, run before they were committed (2026-12-24). The three corners ran side by side in 33 to 34 minutes each, from deck to log, on eight cores shared with five study runs and bench seq. ``signoff run signoff/sc2to1.toml`` in .ci/run on a clean clone of befb87a gave the same figures to every digit of its table (2026-12-25; doc/sc2to1_spec_table.md), in 16.5 to 17.5 minutes a corner from deck to log.
 
 .. list-table::
    :header-rows: 1
@@ -263,16 +263,16 @@ The figures come from ``signoff sim signoff/sc2to1.toml startup --corner tt,ss_c
 
 Four forced decisions of three slices each carry VOUT to 0.78 V at tt and ff_hot and to 0.81 V at ss_cold, where VOUT starts 0.19 V higher. At tt and ff_hot the comparator then asks for one pair of slices and for nothing after it, and at ss_cold for nothing. The peak is 0.809 to 0.812 V, inside row 1's window of 0.776 to 0.824 V.
 
-With the plan's six forced decisions (CI run of commit 2f285ee, 2026-12-24) the peak was 0.854 V at tt, 0.875 V at ss_cold and 0.855 V at ff_hot, over row startup_peak at every corner. Each forced decision raised VOUT by 0.26, 0.18, 0.11, 0.07, 0.04 and 0.03 V at tt, each step settling within about 0.4 us. The comparator would have asked for two slices at the fifth decision at tt and ff_hot (VOUT 0.78 V) and for none at the sixth (0.82 V), and for none from the fifth at ss_cold (0.81 V), but the counter forced three slices at both, and at ss_cold, whose slices settle slowest (row slice_settle, 1.69 us), VOUT crept on to 0.875 V after the last toggle. With no load nothing took the excess away. The change to four forced decisions had a design review before it was built (R39 to R42) and the study below on the extracted converter.
+With the plan's six forced decisions (.ci/run on a clean clone of an earlier state of this change that is not in the history, 2026-12-24) the peak was 0.854 V at tt, 0.875 V at ss_cold and 0.855 V at ff_hot, over row startup_peak at every corner. Each forced decision raised VOUT by 0.26, 0.18, 0.11, 0.07, 0.04 and 0.03 V at tt, each step settling within about 0.4 us. The comparator would have asked for two slices at the fifth decision at tt and ff_hot (VOUT 0.78 V) and for none at the sixth (0.82 V), and for none from the fifth at ss_cold (0.81 V), but the counter forced three slices at both, and at ss_cold, whose slices settle slowest (row slice_settle, 1.69 us), VOUT crept on to 0.875 V after the last toggle. With no load nothing took the excess away. The change to four forced decisions had a design review before it was built (R39 to R42) and the study below on the extracted converter.
 
 Before the sequencer's clock was latched, its delay elements swallowed the STROBE pulse that follows each rising race (4.2 ns at tt), so the converter took only the decisions of falling CLK edges, one a microsecond. That run (a clean clone of an earlier state of this change that is not in the history) gave peak_v 0.852, 0.869 and 0.853 V, forced_end_v 0.70 to 0.75 V and three or four idle decisions, and the notes blamed slow slices for what was the lost half of the decisions. A hand run at tt that saved the sequencer's clock, its pointer and its phase bits (ngspice on signoff's deck of that state, to 3.6 us) showed the clock rise only after the STROBE edges at 0.80, 1.80 and 2.80 us, and the forcing still on at 3.5 us.
 
 Start-up study
 --------------
 
-The study ran the extracted converter with four forced decisions before the counter was changed, and then runs that the benches do not make. ``tclsh tools/startup_study.tcl`` takes signoff's startup deck of a corner and writes a copy that can draw a load from EN rise, run longer, set VREF away from 0.8 V (which moves the level where the comparator stops asking as a comparator offset of the same size would) and hold VOUT at a level in the operating point, and it prints VOUT, VOP1, VOP2 and the forcing at every STROBE rise. Each deck was run by hand with ``ngspice -b run.sp`` on one core, beside other runs (2026-12-24).
+The study ran the extracted converter with four forced decisions before the counter was changed, and then runs that the benches do not make. ``tclsh tools/startup_study.tcl`` takes signoff's startup deck of a corner and writes a copy that can draw a load from EN rise, run longer, set VREF away from 0.8 V (which moves the level where the comparator stops asking as a comparator offset of the same size would) and hold VOUT at a level in the operating point, and it prints VOUT, VOP1, VOP2 and the forcing at every STROBE rise. Each deck was run by hand with ``ngspice -b run.sp`` beside other runs. The runs of 2026-12-24 used ngspice's default of two OpenMP threads; the script now writes a .spiceinit that holds a study run to one thread, and the runs of 2026-12-25 below used it.
 
-The runs on the counter of six forced decisions took their decks from signoff of that cell (the CI run of commit 2f285ee, and for the offset and 0 V runs ``signoff sim`` of commit 9b3020f, whose cell is the same). The script then also took FORCED, and with FORCED 4 tied the cq1 inputs of the NAND that made the forcing to VIN, so that the counter forced in states 0 to 3 only, as the cell now does by itself. The first two ss_cold runs below used a first version of the script, whose deck differs from the later one only in the names of the measured variables; the offset and 0 V runs used the script of commit 6cc2077. The runs with EN pulsed low took their decks from the signoff sim of the cell with four forced decisions (Bench startup, above).
+The runs on the counter of six forced decisions took their decks from signoff of that cell (a CI run, and for the offset and 0 V runs a ``signoff sim``, of earlier states of this change that are not in the history and hold the same cell). The script then also took FORCED, and with FORCED 4 tied the cq1 inputs of the NAND that made the forcing to VIN, so that the counter forced in states 0 to 3 only, as the cell now does by itself. The first two ss_cold runs below used a first version of the script, whose deck differs from the later one only in the names of the measured variables; the offset and 0 V runs used the script with -vref and -vout-start, which then also took FORCED. The runs with EN pulsed low took their decks from the signoff sim of the cell with four forced decisions (Bench startup, above).
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +337,16 @@ The runs on the counter of six forced decisions took their decks from signoff of
      - none, then four forced decisions from 3.4 us and none after them
      - 0.901 V
      - 0.884 V
+   * - tt, 100 uA from EN rise, EN low from 6.0 to 7.0 us, 10 us
+     - 0.871 V at the first edge after EN fell (0.798 V at the edge before)
+     - none while EN was low, then four forced decisions from 7.3 us and none after them
+     - 0.872 V
+     - 0.825 V
+   * - ss_cold, 100 uA from EN rise, EN low from 6.0 to 7.0 us, 10 us
+     - 0.844 V at the first edge after EN fell (0.784 V at the edge before)
+     - none while EN was low, then four forced decisions from 7.4 us and none after them
+     - 0.848 V
+     - 0.824 V
 
 With no load, four forced decisions leave VOUT at 0.78 to 0.81 V at every corner. The comparator asks for at most one more pair of slices, and the peak stays at or below 0.812 V, against 0.854 to 0.875 V with six. The review had put the ss_cold peak at 0.829 to 0.848 V (R39), because its model lands charge late at ss_cold. The measured creep after the last toggle is about 6 mV.
 
@@ -344,11 +354,13 @@ VREF at 0.82 V stands for a comparator whose threshold lies 20 mV above VREF, th
 
 With 100 uA from EN rise at ss_cold, starting from the operating point with EN low (VOUT 0.341 V at the first edge), the forcing hands over at 0.759 V. That is above the rescue threshold and every alias band of the plan's table. The comparator then asks at every decision until VOUT reaches 0.80 V. From 3.9 us to 10 us VOUT at the STROBE rises stays between 0.784 and 0.804 V, and about one decision in three or four is idle. The same start with six forced decisions hands over at 0.808 V and peaks at 0.809 V. From 3.9 us VOUT at the STROBE rises stays between 0.783 and 0.804 V, so at 100 uA both counts settle into the same regulation.
 
-R40's worse start, 120 uA from EN rise at ss_cold with VOUT held at 0 V in the operating point, hands over at 0.697 V, inside the range of 0.660 to 0.702 V that the review gave and near the first alias band of VOP1 in the plan's table (0.674 to 0.698 V). Both VOP1 and VOP2 asked at the first two free decisions (0.697 and 0.745 V), so neither the rescue nor the race missed a decision, and VOP1 asked at every decision until VOUT reached 0.799 V at 5.9 us, where it asked for nothing. From 6.4 us VOUT at the STROBE rises stays between 0.781 and 0.796 V. With VREF at 0.78 V as well, standing for a threshold 20 mV below VREF, the same start hands over at 0.697 V, VOP1 and VOP2 both ask at the first two free decisions, and from 3.4 us VOUT at the STROBE rises stays between 0.756 and 0.782 V, about the lower VREF. These are single runs of the nominal comparator; a comp bench case that ramps VOUT from 0.45 to 0.72 V over 2 us before its hold, and the sram bench's start-up, were not run (signoff/pending).
+R40's worse start, 120 uA from EN rise at ss_cold with VOUT held at 0 V in the operating point, hands over at 0.697 V, inside the range of 0.660 to 0.702 V that the review gave and near the first alias band of VOP1 in the plan's table (0.674 to 0.698 V). Both VOP1 and VOP2 asked at the first two free decisions (0.697 and 0.745 V), so neither the rescue nor the race missed a decision, and VOP1 asked at every decision until VOUT reached 0.799 V at 5.9 us, where it asked for nothing. From 6.4 us VOUT at the STROBE rises stays between 0.781 and 0.796 V. With VREF at 0.78 V as well, standing for a threshold 20 mV below VREF, the same start hands over at 0.697 V, VOP1 and VOP2 both ask at the first two free decisions, and from 3.4 us VOUT at the STROBE rises stays between 0.756 and 0.782 V, about the lower VREF. These are single runs of the nominal comparator. Bench ramp, on the comparator alone, ramps VOUT from 0.45 V to 0.68, 0.70 and 0.72 V over 2 us and holds it, and no race went without a request at any corner (doc/comparator.rst, Ramp into a hold). The sram bench's start-up was not run (signoff/pending).
 
-EN pulsed low for 1 us just after the fourth forced decision at tt, when the pointer has passed twelve slices and every one of them is in phase 1, puts all twelve into phase 2 at once. VOUT jumps from 0.71 V to 0.914 V within 0.3 us and reaches 0.939 V; when EN rises again the counter forces four more decisions, which bring VOUT down to 0.90 V, and the comparator asks for nothing at the one decision left in the run. At ss_cold the same pulse lifts VOUT from 0.756 V to 0.901 V. This is the fault of R41, which holds for any forced count: with no load the charge above 0.824 V decays only through the leakage of VOUT. The review's figures, 0.953 V at tt and 0.935 V at ss_cold, were for twelve slices settled in phase 1 at 0.783 V; here EN falls 0.2 us (tt) and 0.1 us (ss_cold) after the STROBE of the fourth forced decision, with VOUT still rising. It stands in signoff/pending; the case from steady state and the 20 us pulse were not run.
+EN pulsed low for 1 us just after the fourth forced decision at tt, when the pointer has passed twelve slices and every one of them is in phase 1, puts all twelve into phase 2 at once. VOUT jumps from 0.71 V to 0.914 V within 0.3 us and reaches 0.939 V; when EN rises again the counter forces four more decisions, which bring VOUT down to 0.90 V, and the comparator asks for nothing at the one decision left in the run. At ss_cold the same pulse lifts VOUT from 0.756 V to 0.901 V. This is the fault of R41, which holds for any forced count: with no load the charge above 0.824 V decays only through the leakage of VOUT. The review's figures, 0.953 V at tt and 0.935 V at ss_cold, were for twelve slices settled in phase 1 at 0.783 V; here EN falls 0.2 us (tt) and 0.1 us (ss_cold) after the STROBE of the fourth forced decision, with VOUT still rising. It stands in signoff/pending.
+
+The same pulse in regulation, from 6.0 to 7.0 us with 100 uA drawn from EN rise (decks of the CI run of commit befb87a, written by ``tclsh tools/startup_study.tcl RUN STUDY 100 10 -en-off 6 -en-on 7``, run by hand with one thread each, 2026-12-25), found 8 slices in phase 1 at tt and 7 at ss_cold, counted from the requests before EN fell (24 and 25 toggles from all slices in phase 2). Their dump lifted VOUT from 0.798 to 0.872 V at tt and from 0.784 to 0.848 V at ss_cold. When EN rose, the counter forced four more decisions although VOUT stood 40 to 60 mV above VREF, and they held VOUT near 0.84 to 0.85 V against the 100 uA until 9.3 us; at 10 us VOUT was 0.825 and 0.824 V, at the top of row 1's window, 3 us after EN rose. So in regulation the pulse costs both the dump and the forced decisions; the review's second fix, a counter that drops its forced decisions after the first race in which stage 32 and both rescue taps read "arrived", would remove the second part and not the first. Neither fix is built. A pulse of 20 us was not run to its end.
 
 Cost of the extracted converter
 -------------------------------
 
-Bench cost, run by hand at tt, holds the extracted converter at 100 uA for 10 us from an .ic near its operating point and prints the CPU time of the transient for each simulated us: 263 s on a clean clone of commit 2f285ee, 66 times the plan's estimate (195.9 s on the earlier sequencer that took every other decision). doc/time_budget.rst gives the run and redoes the budget of the converter benches from it.
+Bench cost, run by hand at tt, holds the extracted converter at 100 uA for 10 us from an .ic near its operating point and prints the CPU time of the transient for each simulated us: 213.7 s on a clean clone of commit befb87a (2026-12-25), 53 times the plan's estimate (263 s and 195.9 s on earlier states of this change that are not in the history, the second on the sequencer that took every other decision). doc/time_budget.rst gives the run and redoes the budget of the converter benches from it.

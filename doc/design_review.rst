@@ -99,7 +99,7 @@ Findings
      - Sixteen forced start-up decisions end at 0.898 V with no load, and the charge above 0.824 V takes over 200 us to decay with only the array on VOUT.
      - medium
      - Six forced decisions, which end near 0.81 V with no load and 0.76 V at 100 uA and cap-low, above the rescue threshold.
-     - Bench seq (the forced decisions after EN rises, and again after EN falls during them; row seq_errors), bench startup (rows startup_peak and startup_handover at every corner; on an earlier state of this change that is not in the history the sequencer took only every other decision, because its delay elements swallowed the short STROBE after rising races; with the latched clock (CI run of commit 2f285ee) the six decisions ended at 0.854 to 0.865 V with no load, above the 0.81 V estimated here, and the peak reached 0.854 to 0.875 V, over startup_peak; the counter now forces four decisions, reviewed in R39 to R42, and the peak is 0.809 to 0.812 V (doc/converter.rst, Bench startup)) and the sram bench's start-up at 100 uA (pending: monocap:bench:sram).
+     - Bench seq (the forced decisions after EN rises, and again after EN falls during them; row seq_errors), bench startup (rows startup_peak and startup_handover at every corner; on an earlier state of this change that is not in the history the sequencer took only every other decision, because its delay elements swallowed the short STROBE after rising races; with the latched clock (a CI run of an earlier state of this change that is not in the history) the six decisions ended at 0.854 to 0.865 V with no load, above the 0.81 V estimated here, and the peak reached 0.854 to 0.875 V, over startup_peak; the counter now forces four decisions, reviewed in R39 to R42, and the peak is 0.809 to 0.812 V (doc/converter.rst, Bench startup)) and the sram bench's start-up at 100 uA (pending: monocap:bench:sram).
    * - R18
      - With VOUT 5 mV below VREF only VOP1 changes, because VOP2 flips 34 to 117 mV lower, so the paths of VOP2 and the rescue were never timed against the budget.
      - medium
@@ -214,12 +214,12 @@ Findings
      - With four forced decisions and 100 uA drawn from EN rise at ss_cold and cap-low, from 0 V, the hand-over comes at 0.669 to 0.710 V (0.660 to 0.702 V at 120 uA), at the rescue threshold and the first VOP1 alias band, while the output line still carries edges launched at 0.42 to 0.62 V, the range that no ladder judged. The static ladder asked at every level from 0.650 to 0.780 V, but each missed decision costs about 19 mV, and three misses reach the levels where the rising race did not ask (0.646 to 0.616 V). Six forced decisions cross these levels without the comparator. At tt the hand-over is at 0.713 V or more, clear of every band.
      - high
      - Cannot be settled by hand. If a loaded start misses a decision, no fixed count meets both startup_peak and the loaded start, and the lever is the slice settling at ss_cold: by the review's model, with it near 0.5 us five forced decisions peak at 0.841 to 0.845 V and hand over above 0.73 V.
-     - Built with R39. Study on the extracted converter with four forced decisions at ss_cold (doc/converter.rst, Start-up study): with 100 uA from EN rise from the EN-low operating point the hand-over came at 0.759 V; with 120 uA and VOUT held at 0 V at 0.697 V, where VOP1 and VOP2 both asked at the first two free decisions and no decision was missed, and VOUT regulated from 6.4 us; with VREF at 0.78 V as well, standing for a -20 mV offset, the hand-over and the first two requests were the same and VOUT regulated about 0.78 V from 3.4 us. The sram bench's start-up (pending: monocap:bench:sram) and a comp bench case that ramps VOUT from 0.45 to 0.72 V over 2 us before its hold (pending: monocap:study:startup_cases) were not run.
+     - Built with R39. Study on the extracted converter with four forced decisions at ss_cold (doc/converter.rst, Start-up study): with 100 uA from EN rise from the EN-low operating point the hand-over came at 0.759 V; with 120 uA and VOUT held at 0 V at 0.697 V, where VOP1 and VOP2 both asked at the first two free decisions and no decision was missed, and VOUT regulated from 6.4 us; with VREF at 0.78 V as well, standing for a -20 mV offset, the hand-over and the first two requests were the same and VOUT regulated about 0.78 V from 3.4 us. Bench ramp on the extracted comparator, with VOUT ramped from 0.45 V to 0.68, 0.70 and 0.72 V over 2 us and held to 12.1 us: VOP1 asked in every race at tt, ss_cold and ff_hot; over 30 mismatch samples at ss_cold every period held a request, four races launched during the ramp near 0.52 V had none, and in four samples VOP1 of one edge sense stopped asking in the hold at 0.70 or 0.72 V while VOP2 asked (doc/comparator.rst, Ramp into a hold; run by hand on the comparator of commit befb87a with the deck of commit 6661280, 2026-12-25). The sram bench's start-up (pending: monocap:bench:sram) was not run.
    * - R41
      - EN low puts every slice of phase 1 into phase 2 at once, which is as many toggles at once. At tt with twelve slices in phase 1 at 0.783 V, VOUT jumps to about 0.953 V (0.935 V at ss_cold), and to about 0.966 V after the hand-over; a restart then begins above 0.9 V whatever the forced count. This holds for the plan as built, not only for the change.
      - medium
      - EN low opens the switches of the slices in phase 1 and keeps their phase bits, or the counter drops its remaining forced decisions after the first race in which stage 32 and both rescue taps read "arrived".
-     - Not built. Study runs with EN low from 2.0 to 3.0 us, just after the fourth forced decision, on the cell with four forced decisions: VOUT rose from 0.71 V to 0.939 V at tt and from 0.756 V to 0.901 V at ss_cold (doc/converter.rst, Start-up study). The 20 us pulse and the pulse in steady state were not run, and the fix is not built (pending: monocap:study:en_low_dump).
+     - Not built. Study runs with EN low from 2.0 to 3.0 us, just after the fourth forced decision, on the cell with four forced decisions: VOUT rose from 0.71 V to 0.939 V at tt and from 0.756 V to 0.901 V at ss_cold (doc/converter.rst, Start-up study). The same pulse from 6.0 to 7.0 us in regulation at 100 uA, with 8 and 7 slices in phase 1, lifted VOUT from 0.798 to 0.872 V at tt and from 0.784 to 0.848 V at ss_cold, and the four forced decisions after EN rose held it near 0.84 V until 9.3 us (study runs on the decks of the CI run of commit befb87a, 2026-12-25). The 20 us pulse was not run to its end (doc/converter.rst, Start-up study). The fix is not built (pending: monocap:study:en_low_dump).
    * - R42
      - sf_cold and fs_hot, where sram_pattern is judged in the five-corner run, have no EN-low VOUT, rescue threshold or alias bands in the plan; fs_hot has cap-low MiM and about 19 mV of sag a decision at 100 uA, so its loaded hand-over may be as close as at ss_cold.
      - low

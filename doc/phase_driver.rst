@@ -119,7 +119,7 @@ The tests run the bench on a stand-in driver, an RC of 10 ns whose four gates sw
 Results
 -------
 
-The figures come from ``signoff sim signoff/sc2to1.toml phase --corner C`` on the extracted layout of commit 2f285ee, after ``make gds`` on a clean clone (2026-12-24; build/signoff/sc2to1.sim.phase/spec/phase/C/run.log). Both entries into each phase gave the same values within 2 ps.
+The figures come from ``signoff sim signoff/sc2to1.toml phase --corner C`` on the extracted layout of commit befb87a, after ``make gds`` on a clean clone (2026-12-25; build/signoff/sc2to1.sim.phase/spec/phase/C/run.log); a run on an earlier state of this change that is not in the history, with the same driver, had given the same figures to every digit shown (2026-12-24). Both entries into each phase gave the same values within 2 ps.
 
 .. list-table::
    :header-rows: 1

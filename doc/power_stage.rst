@@ -104,7 +104,7 @@ Sizing
 
 The output impedance of one slice switched at a rate f, with ideal switches of resistance R1 to R4, is 1/(4 Cs f) when it settles in each phase (slow switching) and (R1 + R2 + R3 + R4)/2 when it does not (fast switching). The script prints these, their root sum of squares, the bank's figures, and the impedance of ideal resistive switches, SSL (1 - e^-(x1 + x2)) / ((1 - e^-x1)(1 - e^-x2)) with x = T / (2 R_path Cs) for each phase. With ``-values build/signoff/sc2to1/spec/values.csv`` it prints the extracted slice's figures beside its own.
 
-The extracted slice, from ``signoff run signoff/sc2to1.toml`` in .ci/run on a clean clone of commit 2f285ee (eight cores of this machine, 2026-12-24), benches slice and openloop; the run of commit 5dbe6ef, whose spec table is doc/sc2to1_spec_table.md, printed the same slice and openloop rows to every digit of its table (2026-12-25). Bench slice holds each phase and reads the path resistance as the real part of the impedance seen from VOUT at 1 MHz, and Cs from its imaginary part. It then toggles PHASE into phase 1 and back, and times every gate at VIN/2.
+The extracted slice, from ``signoff run signoff/sc2to1.toml`` in .ci/run on a clean clone of commit befb87a (eight cores of this machine, 2026-12-25; its spec table is doc/sc2to1_spec_table.md), benches slice and openloop, read from its values.csv and run logs; CI runs of earlier states of this change that are not in the history gave the same figures (2026-12-24 and 25). Bench slice holds each phase and reads the path resistance as the real part of the impedance seen from VOUT at 1 MHz, and Cs from its imaginary part. It then toggles PHASE into phase 1 and back, and times every gate at VIN/2.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +174,13 @@ Every slice row is met. The sizing script reads the path 3 to 5% high against th
 
 The openloop bench holds VOUT at 0.8 V with a source and reads the mean current over whole periods, after 5 us in which the flying capacitor's mean voltage settles. The slow- and fast-switching figures assume such a stiff output. With a current load into a bench capacitor of a few hundred pF, the output moves at each toggle and the figure no longer is the slice's impedance.
 
-The script's output for the widths of the slice, with the extracted figures of that run of commit 2f285ee (``tclsh tools/sizing.tcl -w1 6 -w2 8 -w3 8 -w4 4 -values build/signoff/sc2to1/spec/values.csv``). Its impedances use the nominal 180 pF at every corner, while the simulated slice has the extracted Cs of each corner:
+The script's output for the widths of the slice, with the extracted figures of that run of commit befb87a (``tclsh tools/sizing.tcl -w1 6 -w2 8 -w3 8 -w4 4 -values build/signoff/sc2to1/spec/values.csv``). Its impedances use the nominal 180 pF at every corner, while the simulated slice has the extracted Cs of each corner:
 
 .. code-block:: text
 
    VIN 1.8 V, VOUT 0.8 V, f_dec 2 MHz, M 16, k1 2, Cs 180 pF, R_path at most 2400 ohm, settling in 0.25 of a phase, width step 2 um
    on-resistance from tools/ron_table.txt
-     Written by tools/ron_table.tcl from the run logs of bench ron: signoff sim signoff/sc2to1.toml ron --corner tt,ss_cold,ff_hot --schematic, run 2026-12-24 18:34 UTC at commit 2f285ee.
+     Written by tools/ron_table.tcl from the run logs of bench ron: signoff sim signoff/sc2to1.toml ron --corner tt,ss_cold,ff_hot --schematic, run 2026-12-25 02:02 UTC at commit befb87a.
 
    FULL LOAD
    slice switching rate     125 kHz (phase 4 us)

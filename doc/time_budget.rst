@@ -6,7 +6,7 @@ The plan budgeted the converter benches at about 4 CPU seconds for each simulate
 Cost of the extracted converter
 -------------------------------
 
-Bench cost runs the extracted sc2to1 at tt for 10 us with 100 uA drawn from VOUT and VOUT started at 0.8 V by .ic, with the start-up counter set past its forced decisions. Its post script tools/cost_figure.tcl reads ngspice's rusage from the log. The run below is ``signoff sim signoff/sc2to1.toml cost --corner tt`` on a clean clone of commit 2f285ee, after ``make gds``, on one core of this machine while .ci/run of the same commit held the others (2026-12-24).
+Bench cost runs the extracted sc2to1 at tt for 10 us with 100 uA drawn from VOUT and VOUT started at 0.8 V by .ic, with the start-up counter set past its forced decisions. Its post script tools/cost_figure.tcl reads ngspice's rusage from the log. The run below is ``signoff sim signoff/sc2to1.toml cost --corner tt`` on a clean clone of commit befb87a, after ``make gds``, on one core of this machine while .ci/run of the same commit held the others (2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -14,22 +14,22 @@ Bench cost runs the extracted sc2to1 at tt for 10 us with 100 uA drawn from VOUT
    * - Figure
      - Value
    * - cpu_s_per_us (transient analysis)
-     - 263 s
+     - 213.7 s
    * - transient analysis, 10 us
-     - 2619 s, 16,763 accepted and 3,552 rejected time points
+     - 2133 s, 16,701 accepted and 3,497 rejected time points
    * - set-up (parsing and expansion) in that run
-     - 10.4 s
+     - 7.7 s
    * - mean VOUT over 2 to 10 us at 100 uA
-     - 0.8141 V (min 0.7845, max 0.8560 V)
+     - 0.8056 V (min 0.7804, max 0.8457 V)
 
-The extracted netlist has 3,023 transistors, 1,392 MiM devices (728 of them the shorted dummies of the capacitor rings) and 10,006 wiring capacitors. The same bench on the sequencer of an earlier state of this change that is not in the history, whose clock followed only every other decision (doc/converter.rst, Bench startup), gave 195.9 s for each us; the converter now takes every decision, and more toggles cost more time points. Hand runs of that earlier deck, cut to 1 and 2 us, took 154 s and 268 s of analysis, so the first microsecond, with the operating point, costs more than the following ones (114 s). In those hand runs the expansion of the kit's models took 210 to 224 s of set-up, against 5.9 s in signoff's run of the same deck; the cause was not looked into. The time step is held to 1 ns by the tran step of the decks. A hand run of that first microsecond with a 20 ns largest step took 101 s against 154 s, with the mean VOUT the same within 0.02 mV. The ripple that the cost run shows (0.7845 to 0.8560 V) is not judged here; rows ripple_100u and vout_100u belong to the heavy bench, which is not built.
+The extracted netlist of that run has 3,033 transistors, 1,392 MiM devices (728 of them the shorted dummies of the capacitor rings) and 10,029 wiring capacitors. The same bench on the sequencer of an earlier state of this change that is not in the history, whose clock followed only every other decision (doc/converter.rst, Bench startup), gave 195.9 s for each us, and the same bench on an earlier state with the counter of six forced decisions and the present clock 263 s (2026-12-24, beside another CI run; mean VOUT 0.8141 V). The three runs differ in the sequencer's decisions and in what shared the machine, and no run was repeated to split the two. Hand runs of that earlier deck, cut to 1 and 2 us, took 154 s and 268 s of analysis, so the first microsecond, with the operating point, costs more than the following ones (114 s). In those hand runs the expansion of the kit's models took 210 to 224 s of set-up, against 5.9 s in signoff's run of the same deck; the cause was not looked into. The time step is held to 1 ns by the tran step of the decks. A hand run of that first microsecond with a 20 ns largest step took 101 s against 154 s, with the mean VOUT the same within 0.02 mV. The ripple that the cost run shows (0.7804 to 0.8457 V) is not judged here; rows ripple_100u and vout_100u belong to the heavy bench, which is not built.
 
-The figure is 66 times the plan's 4 s. The plan's figure came from two delay lines alone. The converter adds 16 slices whose phase drivers and switches move at every toggle, the sequencer, whose bench alone took about 5 s of CPU for each decision (doc/converter.rst), and the MiM arrays.
+The figure is 53 times the plan's 4 s. The plan's figure came from two delay lines alone. The converter adds 16 slices whose phase drivers and switches move at every toggle, the sequencer, whose bench alone took about 5 s of CPU for each decision (doc/converter.rst), and the MiM arrays.
 
 Benches of the converter
 ------------------------
 
-The simulated length of each bench at each corner follows the plan's figure definitions and design review R13 (windows of whole decisions from alternating slice phases, after at least 10 us of hold). The CPU time is 263 s for each simulated us, plus 15%.
+The simulated length of each bench at each corner follows the plan's figure definitions and design review R13 (windows of whole decisions from alternating slice phases, after at least 10 us of hold). The CPU time is 213.7 s for each simulated us, plus 15%.
 
 .. list-table::
    :header-rows: 1
@@ -39,35 +39,35 @@ The simulated length of each bench at each corner follows the plan's figure defi
      - CPU at three corners, with 15% margin
    * - light (10 and 30 uA)
      - 2 runs of 10 us hold and 10 us of whole decisions: 40 us
-     - 10.1 h
+     - 8.2 h
    * - heavy
      - 30 us
-     - 7.6 h
+     - 6.1 h
    * - step
      - 10 us before the step and 10 us after it: 20 us
-     - 5.0 h
+     - 4.1 h
    * - idle
      - 10 us of settling and at least 40 us of window: 50 us
-     - 12.6 h
+     - 10.2 h
    * - sram
      - start-up from EN low at 100 uA and the 16-cycle pattern: about 25 us
-     - 6.3 h
+     - 5.1 h
    * - startup (built, in CI)
      - 6 us
-     - 1.2 h (measured: 73.7 minutes of summed run time in the CI run of 2f285ee on eight shared cores, 63.1 CPU minutes in an earlier run with fewer beside it; 70.6 minutes in the CI run of 5dbe6ef)
+     - 1.2 h (measured: 51.1 minutes of summed run time in the CI run of befb87a on eight shared cores; 63.1 to 73.7 minutes in runs of earlier states of this change that are not in the history)
    * - all
      - 171 us
-     - 42.8 h
+     - 34.9 h
 
-CI on two cores for 60 minutes gives 120 CPU minutes. .ci/run on a clean clone of commit 2f285ee, which holds the comparator, the slice, the sequencer and the converter with benches seq and startup, took 255.7 CPU minutes (15,206 s user and 135 s system, by /usr/bin/time -v), 73.8 minutes on the eight cores of this machine while hand runs held one to three of them (2026-12-24). On a clean clone of commit 5dbe6ef, with the counter of four forced decisions, it took 280.7 CPU minutes (16,712 s user and 131 s system), 70.9 minutes on eight cores while one study run held a ninth process (2026-12-25). That is at least 140 minutes on two cores, before any converter bench of the table above. The converter benches alone need 21 times the whole CI budget, and the idle bench alone needs 6.3 times it, because its row asks for at least 40 us of window at three corners.
+CI on two cores for 60 minutes gives 120 CPU minutes. .ci/run on a clean clone of commit befb87a, which holds the comparator, the slice, the sequencer and the converter with benches seq and startup, took 187.1 CPU minutes (11,110 s user and 113 s system, by /usr/bin/time -v), 56.3 minutes on the eight cores of this machine while hand runs held two to four more processes (2026-12-25). Two runs of earlier states of this change that are not in the history, with the same benches and more runs beside them, took 255.7 and 280.7 CPU minutes (2026-12-24 and 25); the CPU time of the same work grows when the machine is crowded, and no run on two idle cores was made. Even 187.1 CPU minutes is at least 94 minutes on two cores, before any converter bench of the table above. The converter benches alone need 17 times the whole CI budget, and the idle bench alone needs 5.1 times it, because its row asks for at least 40 us of window at three corners.
 
 The budget does not close, and no row or window is eased to make it. What can be shortened, and how:
 
 - The largest step of the converter decks can be raised from 1 ns to 20 ns, about 35% less CPU in the hand run above, once a comparison of every figure on one bench at both settings shows no change. The races stay resolved by the time-step control at reltol 1e-4.
 - light, heavy and step start from an .ic at their operating point with alternating phases (R13), so their hold before the window can shrink from 10 us to the settling that the .ic leaves, which a run outside CI has to show first.
-- The idle window cannot be shortened below the row's 40 us, so idle, and with it the other converter benches, runs outside CI (make spec on more cores, where a three-corner run of all of them takes about 43 CPU hours) unless the cost per simulated us falls by an order of magnitude. Each of its rows then stays in signoff/pending with the figure of its last run.
+- The idle window cannot be shortened below the row's 40 us, so idle, and with it the other converter benches, runs outside CI (make spec on more cores, where a three-corner run of all of them takes about 35 CPU hours) unless the cost per simulated us falls by an order of magnitude. Each of its rows then stays in signoff/pending with the figure of its last run.
 
 Converter parts in CI
 ---------------------
 
-The steps of the run of 2f285ee, in wall time on eight shared cores: setup 1 s, gds 3 s, tests 112 s (332 passed, one listed miss), rings 0 s, and signoff 4310 s, of it drc 213 s, lvs 68 s, pex 68 s, spec 2131 s and faults 2178 s. Within spec, the converter's bench seq ran its three corners side by side in 4.1 to 4.8 minutes each and bench startup in 22.9 to 25.8 minutes each, 13.4 and 73.7 minutes of summed run time, while the comparator benches comp, decide and ladder ran beside them. The steps of the run of 5dbe6ef: setup 2 s, gds 3 s, tests 148 s (350 passed, one listed miss), rings 0 s, and signoff 4100 s, of it drc 213 s, lvs 75 s, pex 75 s, spec 2317 s and faults 1781 s; seq took 5.1 to 5.5 minutes a corner and startup 22.8 to 24.6, from deck to log. Of the faults, stage_missized re-runs the 30-sample comp bench at tt, and rescue_cut and rescue2_cut the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.
+The steps of the run of befb87a, in wall time on eight shared cores: setup 1 s, gds 2 s, tests 70 s (357 passed, one listed miss), rings 1 s, and signoff 3303 s, of it drc 202 s, lvs 55 s, pex 55 s, spec 1584 s and faults 1719 s. Within spec, the converter's bench seq ran its three corners side by side in 3.7 to 4.5 minutes each and bench startup in 16.5 to 17.5 minutes each, from deck to log, while the comparator benches comp, decide and ladder ran beside them. In the runs of earlier states named above, spec took 2131 and 2317 s, faults 2178 and 1781 s, and startup 22.8 to 25.8 minutes a corner. Of the faults, stage_missized re-runs the 30-sample comp bench at tt, and rescue_cut and rescue2_cut the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.

@@ -16,7 +16,7 @@ Run the tests:
 
 Only the last line of `signoff run` decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The release is cut only when that list is empty.
 
-Other targets: `make gds` builds into build/ (never committed), `make lvs` and `make pex` run those checks alone, `make check-rings` checks the guard ring of every delay-line pair in the built GDS, `make mc RUNS=200` runs the comparator threshold over that many fixed-seed mismatch samples and prints its statistics, and `make ladder-fine` runs the comparator's alias ladder in 2 mV steps from 0.4 to 0.78 V at the three corners (both outside CI). The benches arrival and path split the comparator's decision time and time its leaves alone; they are run by hand, as `signoff sim signoff/sc2to1.toml arrival --corner tt` (doc/comparator.rst). The bench phase times the dead times and VIN leakage of the phase driver pdrv alone, also by hand (doc/phase_driver.rst). The benches slice and openloop judge the extracted slice in every signoff run (doc/power_stage.rst), bench seq the extracted sequencer against the model in tools/seq_model.tcl, which also writes benches/seq.sp, and bench startup the extracted converter from EN low (doc/converter.rst). Each startup run leaves startup_wave.txt in its run folder, and `tclsh tools/wave_plot.tcl WAVE.TXT OUT.SVG -analog 'v(vout)' -digital 'v(xdut.strobe) v(xdut.vop1) v(xdut.vop2)' -lines '0.85 0.8' -run TEXT` draws it as the plot in the notes. Bench cost is run by hand, `signoff sim signoff/sc2to1.toml cost --corner tt`, for doc/time_budget.rst. `tclsh tools/startup_study.tcl RUN_FOLDER STUDY_FOLDER LOAD_UA STOP_US ?-vref V? ?-vout-start V?` writes a study deck from a run folder of bench startup, with a load from EN rise, a longer run, and optionally VREF moved from 0.8 V (as a comparator offset of the same size would move the level where it stops asking) and VOUT held at a level before the run, which is run by hand with `ngspice -b run.sp` in STUDY_FOLDER (doc/converter.rst, Start-up study).
+Other targets: `make gds` builds into build/ (never committed), `make lvs` and `make pex` run those checks alone, `make check-rings` checks the guard ring of every delay-line pair in the built GDS, `make mc RUNS=200` runs the comparator threshold over that many fixed-seed mismatch samples and prints its statistics, and `make ladder-fine` runs the comparator's alias ladder in 2 mV steps from 0.4 to 0.78 V at the three corners (both outside CI). The benches arrival and path split the comparator's decision time and time its leaves alone; they are run by hand, as `signoff sim signoff/sc2to1.toml arrival --corner tt` (doc/comparator.rst), and so is bench ramp, which ramps VOUT into a held level and counts the races without a request (design review R40). The bench phase times the dead times and VIN leakage of the phase driver pdrv alone, also by hand (doc/phase_driver.rst). The benches slice and openloop judge the extracted slice in every signoff run (doc/power_stage.rst), bench seq the extracted sequencer against the model in tools/seq_model.tcl, which also writes benches/seq.sp, and bench startup the extracted converter from EN low (doc/converter.rst). Each startup run leaves startup_wave.txt in its run folder, and `tclsh tools/wave_plot.tcl WAVE.TXT OUT.SVG -analog 'v(vout)' -digital 'v(xdut.strobe) v(xdut.vop1) v(xdut.vop2)' -lines '0.85 0.8' -run TEXT` draws it as the plot in the notes. Bench cost is run by hand, `signoff sim signoff/sc2to1.toml cost --corner tt`, for doc/time_budget.rst. `tclsh tools/startup_study.tcl RUN_FOLDER STUDY_FOLDER LOAD_UA STOP_US ?-vref V? ?-vout-start V? ?-en-off US -en-on US?` writes a study deck from a run folder of bench startup, with a load from EN rise, a run of at least 2 us, and optionally VREF moved from 0.8 V (as a comparator offset of the same size would move the level where it stops asking), VOUT held at a level before the run, and EN pulled low from one time to another, which is run by hand with `ngspice -b run.sp` in STUDY_FOLDER (the .spiceinit written beside it holds ngspice to one thread) (doc/converter.rst, Start-up study).
 
 The switch widths of the power stage come from the on-resistance of the switch devices, measured by bench ron (run by hand, `signoff sim signoff/sc2to1.toml ron --corner tt,ss_cold,ff_hot --schematic`). `tclsh tools/ron_table.tcl` writes tools/ron_table.txt from the logs of that run, and `tclsh tools/sizing.tcl` prints the widths of S1 to S4, the slow- and fast-switching impedance of a slice and of the bank, and the capacity of the bank at each corner. Its options hold the plan's values (`-vin 1.8 -vout 0.8 -fdec 2e6 -m 16 -k1 2 -cs 180e-12 -rpath_max 2400 -settle_fraction 0.25 -step 2.0`). `-w1` to `-w4` set the widths for the impedance figures, and `-values build/signoff/sc2to1/spec/values.csv` prints the simulated slice figures beside the estimates. The script exits non-zero when the widths in effect miss a limit.
 
