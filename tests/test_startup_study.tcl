@@ -139,7 +139,7 @@ harness::case "study pulls EN low and raises it again" {
     set target [file join [harness::folder study_en_pulse] deck]
     startup_study::write $startup_study_tests::frame $target 0 14 -en-off 8 -en-on 9
     set deck [harness::contents [file join $target run.sp]]
-    harness::assert {[harness::count {^Ven en 0 PWL\(0 0 200n 0 201n \{vdd\} 8000n \{vdd\} 8001n 0 9000n 0 9001n \{vdd\}\)$} $deck] == 1} "no EN pulse from 8 to 9 us"
+    harness::assert {[harness::count {^Ven en 0 PWL\(0 0 200n 0 201n \{vdd\} 8000\.000n \{vdd\} 8001\.000n 0 9000\.000n 0 9001\.000n \{vdd\}\)$} $deck] == 1} "no EN pulse from 8 to 9 us"
     harness::assert {[harness::count {^Ven } $deck] == 1} "two EN sources"
 }
 
@@ -147,7 +147,13 @@ harness::case "study takes EN low from 0.3 us, to the end of the run, and back 1
     foreach {name off on} {first 0.3 0.31 last 6 1000} {
         set target [file join [harness::folder study_en_$name] deck]
         startup_study::write $startup_study_tests::frame $target 0 6 -en-off $off -en-on $on
-        harness::assert {[harness::count {^Ven en 0 PWL\(0 0 200n 0 201n \{vdd\} } [harness::contents [file join $target run.sp]]] == 1} "EN $off to $on not set"
+        set deck [harness::contents [file join $target run.sp]]
+        harness::assert {[regexp -line {^Ven en 0 PWL\((.*)\)$} $deck - points]} "EN $off to $on not set"
+        set times {}
+        foreach {time level} [string map {n {}} $points] {
+            lappend times $time
+        }
+        harness::assert {$times eq [lsort -real -unique $times] && [llength $times] == 7} "the times of EN $off to $on do not rise: $times"
     }
 }
 

@@ -45,7 +45,9 @@ proc startup_study::deck {deck load_ua stop_us vref_v vout_start {en_off ""} {en
         }
     }
     if {$en_off ne ""} {
-        set pulse [format "Ven en 0 PWL(0 0 200n 0 201n {vdd} %gn {vdd} %gn 0 %gn 0 %gn {vdd})" \
+        # Times in ns to the ps: %g would round 1000001 ns to 1e+06 and put two
+        # points of the PWL at one time.
+        set pulse [format "Ven en 0 PWL(0 0 200n 0 201n {vdd} %.3fn {vdd} %.3fn 0 %.3fn 0 %.3fn {vdd})" \
             [expr {$en_off * 1000}] [expr {$en_off * 1000 + 1}] [expr {$en_on * 1000}] [expr {$en_on * 1000 + 1}]]
         set count [regsub -all -line {^Ven en 0 PWL\(0 0 200n 0 201n \{vdd\}\)$} $head $pulse head]
         if {$count != 1} {
