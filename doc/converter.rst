@@ -347,6 +347,11 @@ The runs on the counter of six forced decisions took their decks from signoff of
      - none while EN was low, then four forced decisions from 7.4 us and none after them
      - 0.848 V
      - 0.824 V
+   * - tt, no load, EN low from 2.0 to 22.0 us, 28 us (the cell with four forced decisions)
+     - 0.711 V at the STROBE of the fourth forced decision, 0.940 V at 4.25 us
+     - none while EN was low, then four forced decisions from 22.3 us and none after them
+     - 0.940 V
+     - 0.900 V
 
 With no load, four forced decisions leave VOUT at 0.78 to 0.81 V at every corner. The comparator asks for at most one more pair of slices, and the peak stays at or below 0.812 V, against 0.854 to 0.875 V with six. The review had put the ss_cold peak at 0.829 to 0.848 V (R39), because its model lands charge late at ss_cold. The measured creep after the last toggle is about 6 mV.
 
@@ -358,7 +363,7 @@ R40's worse start, 120 uA from EN rise at ss_cold with VOUT held at 0 V in the o
 
 EN pulsed low for 1 us just after the fourth forced decision at tt, when the pointer has passed twelve slices and every one of them is in phase 1, puts all twelve into phase 2 at once. VOUT jumps from 0.71 V to 0.914 V within 0.3 us and reaches 0.939 V; when EN rises again the counter forces four more decisions, which bring VOUT down to 0.90 V, and the comparator asks for nothing at the one decision left in the run. At ss_cold the same pulse lifts VOUT from 0.756 V to 0.901 V. This is the fault of R41, which holds for any forced count: with no load the charge above 0.824 V decays only through the leakage of VOUT. The review's figures, 0.953 V at tt and 0.935 V at ss_cold, were for twelve slices settled in phase 1 at 0.783 V; here EN falls 0.2 us (tt) and 0.1 us (ss_cold) after the STROBE of the fourth forced decision, with VOUT still rising. It stands in signoff/pending.
 
-The same pulse in regulation, from 6.0 to 7.0 us with 100 uA drawn from EN rise (decks of the CI run of commit befb87a, written by ``tclsh tools/startup_study.tcl RUN STUDY 100 10 -en-off 6 -en-on 7``, run by hand with one thread each, 2026-12-25), found 8 slices in phase 1 at tt and 7 at ss_cold, counted from the requests before EN fell (24 and 25 toggles from all slices in phase 2). Their dump lifted VOUT from 0.798 to 0.872 V at tt and from 0.784 to 0.848 V at ss_cold. When EN rose, the counter forced four more decisions although VOUT stood 40 to 60 mV above VREF, and they held VOUT near 0.84 to 0.85 V against the 100 uA until 9.3 us; at 10 us VOUT was 0.825 and 0.824 V, at the top of row 1's window, 3 us after EN rose. So in regulation the pulse costs both the dump and the forced decisions; the review's second fix, a counter that drops its forced decisions after the first race in which stage 32 and both rescue taps read "arrived", would remove the second part and not the first. Neither fix is built. A pulse of 20 us was not run to its end.
+The same pulse in regulation, from 6.0 to 7.0 us with 100 uA drawn from EN rise (decks of the CI run of commit befb87a, written by ``tclsh tools/startup_study.tcl RUN STUDY 100 10 -en-off 6 -en-on 7``, run by hand with one thread each, 2026-12-25), found 8 slices in phase 1 at tt and 7 at ss_cold, counted from the requests before EN fell (24 and 25 toggles from all slices in phase 2). Their dump lifted VOUT from 0.798 to 0.872 V at tt and from 0.784 to 0.848 V at ss_cold. When EN rose, the counter forced four more decisions although VOUT stood 40 to 60 mV above VREF, and they held VOUT near 0.84 to 0.85 V against the 100 uA until 9.3 us; at 10 us VOUT was 0.825 and 0.824 V, at the top of row 1's window, 3 us after EN rose. So in regulation the pulse costs both the dump and the forced decisions; the review's second fix, a counter that drops its forced decisions after the first race in which stage 32 and both rescue taps read "arrived", would remove the second part and not the first. Neither fix is built. A pulse of 20 us at tt with no load, EN low from 2.0 to 22.0 us and a stop at 28 us (``tclsh tools/startup_study.tcl RUN STUDY 0 28 -en-off 2 -en-on 22`` on the same decks, one thread, run by hand 2026-12-25), lifted VOUT from 0.711 V to 0.940 V at 4.25 us. It still stood at 0.9386 V 18 us later, a decay of about 0.08 mV per us through the leakage of VOUT, so a long pulse keeps the dump and does not bleed it off. The four forced decisions from 22.3 us brought VOUT down to 0.900 V, and no decision asked for charge up to 28 us.
 
 Cost of the extracted converter
 -------------------------------

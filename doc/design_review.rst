@@ -219,7 +219,7 @@ Findings
      - EN low puts every slice of phase 1 into phase 2 at once, which is as many toggles at once. At tt with twelve slices in phase 1 at 0.783 V, VOUT jumps to about 0.953 V (0.935 V at ss_cold), and to about 0.966 V after the hand-over; a restart then begins above 0.9 V whatever the forced count. This holds for the plan as built, not only for the change.
      - medium
      - EN low opens the switches of the slices in phase 1 and keeps their phase bits, or the counter drops its remaining forced decisions after the first race in which stage 32 and both rescue taps read "arrived".
-     - Not built. Study runs with EN low from 2.0 to 3.0 us, just after the fourth forced decision, on the cell with four forced decisions: VOUT rose from 0.71 V to 0.939 V at tt and from 0.756 V to 0.901 V at ss_cold (doc/converter.rst, Start-up study). The same pulse from 6.0 to 7.0 us in regulation at 100 uA, with 8 and 7 slices in phase 1, lifted VOUT from 0.798 to 0.872 V at tt and from 0.784 to 0.848 V at ss_cold, and the four forced decisions after EN rose held it near 0.84 V until 9.3 us (study runs on the decks of the CI run of commit befb87a, 2026-12-25). The 20 us pulse was not run to its end (doc/converter.rst, Start-up study). The fix is not built (pending: monocap:study:en_low_dump).
+     - Not built. Study runs with EN low from 2.0 to 3.0 us, just after the fourth forced decision, on the cell with four forced decisions: VOUT rose from 0.71 V to 0.939 V at tt and from 0.756 V to 0.901 V at ss_cold (doc/converter.rst, Start-up study). The same pulse from 6.0 to 7.0 us in regulation at 100 uA, with 8 and 7 slices in phase 1, lifted VOUT from 0.798 to 0.872 V at tt and from 0.784 to 0.848 V at ss_cold, and the four forced decisions after EN rose held it near 0.84 V until 9.3 us (study runs on the decks of the CI run of commit befb87a, 2026-12-25). EN low for 20 us, from 2.0 to 22.0 us at tt with no load, lifted VOUT to 0.940 V, which decayed by about 0.08 mV per us, and the forced decisions after EN rose left it at 0.900 V (doc/converter.rst, Start-up study). The fix is not built (pending: monocap:study:en_low_dump).
    * - R42
      - sf_cold and fs_hot, where sram_pattern is judged in the five-corner run, have no EN-low VOUT, rescue threshold or alias bands in the plan; fs_hot has cap-low MiM and about 19 mV of sag a decision at 100 uA, so its loaded hand-over may be as close as at ss_cold.
      - low
