@@ -399,6 +399,8 @@ Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so 
 
 A beyond level is one whose stage 32 does not reach its pin within the 10 us hold, and neither ladder judges it, so the 83 levels from 0.616 to 0.452 V at ss_cold and the beyond levels at tt and ff_hot stay unjudged. That stays in signoff/pending (monocap:study:ladder_fine).
 
+The fine ladder also ran at ss_cold on a copy of commit 8bae806 with tests/faults/rescue2_cut.patch applied, the comparator with its second rescue taps cut off from the flag, by hand on 2026-12-25: the command of ``make ladder-fine`` for ss_cold with LADDER_BOTTOM=0.58, stopped at 0.740 V, and the same deck from 0.664 V down, run as a second ngspice process. Every level from 0.780 to 0.740 V and from 0.664 to 0.650 V asked in both races; 0.648 and 0.646 V asked in the falling race only, 0.642 and 0.634 V in the rising race only, and 0.632 to 0.618 V in the falling race only; 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. At 0.644 V (stage 32 arriving 3.11 us after the first edge) neither race asked: a level that only the second rescue taps cover. The comparator as built asked in both races at 0.646, 0.644 and 0.642 V (the ladder's deck for those three levels on the extracted comparator of the CI run of commit 8bae806, run by hand). tools/ladder.tcl now holds 0.644 V among the stall levels of ss_cold, and the CI ladder judges it beside 0.632 V and the band points. With it, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` on the faulted copy gives alias_levels = 1 (0.644 V, 13 levels judged before the ladder stopped there), so spec:comp_alias fails.
+
 Ramp into a hold
 ~~~~~~~~~~~~~~~~
 
@@ -406,7 +408,7 @@ Design review R40 asks whether the comparator still asks at every decision when 
 
 ``signoff sim signoff/sc2to1.toml ramp --corner tt,ss_cold,ff_hot`` on the extracted comparator of commit befb87a, with the deck as committed in 6661280 (2026-12-25): every count is 0 at every corner and every level. VOP1 asked in all 24 races of each run. VOP2 asked in every race at tt and ss_cold; at ff_hot it did not ask once VOUT was held at 0.68 V or above, which is its own threshold there (VREF less the 122.8 mV VOP2 margin, 0.677 V), and VOP1 asked. Each of those runs is one nominal sample.
 
-Over 30 mismatch samples at ss_cold (``signoff sim signoff/sc2to1.toml ramp --corner ss_cold --samples 30``, same comparator and deck, 2026-12-25) no period went without a request in any sample at any level: ramp_quiet_periods is 0 throughout. Four races went without a request from VOP1 or VOP2, each the falling race read at 1.05 us, launched at 0.6 us while VOUT was ramping through about 0.52 V: at 0.68 V in samples 2, 11 and 26, and at 0.70 V in sample 11; the rising race of the same period asked each time. In the hold, VOP1 alone did not ask in the rising races of periods 3 to 11 in samples 9 and 24 at 0.70 V, in the falling races of periods 2 to 11 in sample 2 and of periods 4 to 11 in sample 8 at 0.72 V, and in one falling race of sample 20 at 0.70 V; VOP2 asked in every one of those races, so the sequencer would toggle three slices there where the nominal comparator asks for two. Mismatch thus moves a VOP1 alias band of one edge sense up into 0.70 to 0.72 V at ss_cold, where the nominal ladder finds none. The CI ladder runs the nominal comparator only; no ladder was run over samples, and the ramp over samples was not run at tt or ff_hot.
+Over 30 mismatch samples at ss_cold (``signoff sim signoff/sc2to1.toml ramp --corner ss_cold --samples 30``, same comparator and deck, 2026-12-25) no period went without a request in any sample at any level: ramp_quiet_periods is 0 throughout. Four races went without a request from VOP1 or VOP2, each the falling race read at 1.05 us, launched at 0.6 us while VOUT was ramping through about 0.52 V: at 0.68 V in samples 2, 11 and 26, and at 0.70 V in sample 11; the rising race of the same period asked each time. In the hold, VOP1 alone did not ask in the rising races of periods 3 to 11 in samples 9 and 24 at 0.70 V, in the falling races of periods 2 to 11 in sample 2 and of periods 4 to 11 in sample 8 at 0.72 V, and in one falling race of sample 20 at 0.70 V; VOP2 asked in every one of those races, so the sequencer would toggle three slices there where the nominal comparator asks for two. Mismatch thus moves a VOP1 alias band of one edge sense up into 0.70 to 0.72 V at ss_cold, where the nominal ladder finds none. Over 30 samples at tt and at ff_hot (``signoff sim signoff/sc2to1.toml ramp --corner tt,ff_hot --samples 30``, same comparator and deck, commit 8bae806, 2026-12-25; 185.5 CPU-minutes for the 60 runs, 44.9 minutes of wall time on shared cores) every count is 0 in every sample at every level: VOP1 asked in all 24 races of each run, and VOP2 was silent in some races of some samples, as at ff_hot without mismatch. So the VOP1 band that mismatch lifts into 0.70 to 0.72 V is an ss_cold effect, where the output line is slowest. The CI ladder runs the nominal comparator only, and no ladder was run over samples.
 
 Planted faults
 --------------
@@ -415,7 +417,7 @@ The four faults are patches in tests/faults/, applied by signoff's faults check 
 
 - ring_gap cuts the pair's guard ring; ``make check-rings`` fails on it. Caught.
 - rescue_cut disconnects the rescue flag from the decision logic in layout and netlist: the NAND gates of VOP1 and VOP2 take their own request twice. The ladder then found no request at 0.700 V at ss_cold and 0.540 V at tt, where it stopped. Caught. (Run of 4a93461, before the second taps: 0.700 and 0.660 V at ss_cold, 0.540 V at tt; 0.68 V at ss_cold still asked, between the alias bands of that layout.)
-- rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. Bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race. Not caught: the pins of the second taps load the lines, so the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off, and no CI level is known where only the second taps ask. It stands in signoff/pending (sc2to1:faults:rescue2_cut).
+- rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. In the run of cd20d5c bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race, so it was not caught: the pins of the second taps load the lines, and the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off. The fine ladder on the faulted copy then found 0.644 V at ss_cold, where neither race asks without the second taps and both ask with them (Rescue and alias ladder above); the CI ladder now judges that level, and bench ladder on the faulted copy fails it at ss_cold.
 - stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold fails. Caught, now that row 4 is met without it.
 
 Checks of the figures

@@ -89,7 +89,7 @@ Findings
      - The rescue tap aliases too, at four times lower line speed. By extrapolation its bands meet VOP1 bands near 0.613 to 0.626 V at ss_cold and 0.45 V at tt, where neither decision asks for charge, so an overload that drags VOUT there can leave the converter stalled.
      - medium
      - Points in the middle of each predicted band of stage 32 and of the rescue tap join the CI ladder, and a ladder in 2 mV steps from 0.4 to 0.78 V runs outside CI. A band that remains is listed with its range; a second rescue tap is the answer held in reserve.
-     - The band points of bench ladder, and make ladder-fine (run of 2026-12-23 on commit e75631f, doc/comparator.rst, Rescue and alias ladder): no stall at tt or ff_hot; at ss_cold 0.632 V asked in neither race. Second rescue taps at stages 4 and 3 (stage 2 arrives 3 ns after the edge there and never fires) made it ask in hand edits of the extracted netlist and are built; the CI ladder judges 0.632 V at ss_cold and fault rescue2_cut cuts the second taps. On the comparator as built (clean clones of be7262d, 2026-12-24) the fine ladder ran whole at the three corners and no level failed; levels beyond the 10 us hold, 0.616 to 0.452 V at ss_cold among them, are judged by neither ladder (pending: monocap:study:ladder_fine).
+     - The band points of bench ladder, and make ladder-fine (run of 2026-12-23 on commit e75631f, doc/comparator.rst, Rescue and alias ladder): no stall at tt or ff_hot; at ss_cold 0.632 V asked in neither race. Second rescue taps at stages 4 and 3 (stage 2 arrives 3 ns after the edge there and never fires) made it ask in hand edits of the extracted netlist and are built; the CI ladder judges 0.632 V at ss_cold and fault rescue2_cut cuts the second taps. The fine ladder on a copy with that fault found 0.644 V at ss_cold asking in neither race, a level where the comparator as built asks in both, and the CI ladder judges it as well (run by hand on commit 8bae806, 2026-12-25). On the comparator as built (clean clones of be7262d, 2026-12-24) the fine ladder ran whole at the three corners and no level failed; levels beyond the 10 us hold, 0.616 to 0.452 V at ss_cold among them, are judged by neither ladder (pending: monocap:study:ladder_fine).
    * - R16
      - At ss_cold and 0.68 V with the rescue removed, the first race of each sense starts from a static line and reads "not arrived", so a level held long enough showed a request although later periods stall. The 20 mV steps also miss the predicted deep bands.
      - high
@@ -214,7 +214,7 @@ Findings
      - With four forced decisions and 100 uA drawn from EN rise at ss_cold and cap-low, from 0 V, the hand-over comes at 0.669 to 0.710 V (0.660 to 0.702 V at 120 uA), at the rescue threshold and the first VOP1 alias band, while the output line still carries edges launched at 0.42 to 0.62 V, the range that no ladder judged. The static ladder asked at every level from 0.650 to 0.780 V, but each missed decision costs about 19 mV, and three misses reach the levels where the rising race did not ask (0.646 to 0.616 V). Six forced decisions cross these levels without the comparator. At tt the hand-over is at 0.713 V or more, clear of every band.
      - high
      - Cannot be settled by hand. If a loaded start misses a decision, no fixed count meets both startup_peak and the loaded start, and the lever is the slice settling at ss_cold: by the review's model, with it near 0.5 us five forced decisions peak at 0.841 to 0.845 V and hand over above 0.73 V.
-     - Built with R39. Study on the extracted converter with four forced decisions at ss_cold (doc/converter.rst, Start-up study): with 100 uA from EN rise from the EN-low operating point the hand-over came at 0.759 V; with 120 uA and VOUT held at 0 V at 0.697 V, where VOP1 and VOP2 both asked at the first two free decisions and no decision was missed, and VOUT regulated from 6.4 us; with VREF at 0.78 V as well, standing for a -20 mV offset, the hand-over and the first two requests were the same and VOUT regulated about 0.78 V from 3.4 us. Bench ramp on the extracted comparator, with VOUT ramped from 0.45 V to 0.68, 0.70 and 0.72 V over 2 us and held to 12.1 us: VOP1 asked in every race at tt, ss_cold and ff_hot; over 30 mismatch samples at ss_cold every period held a request, four races launched during the ramp near 0.52 V had none, and in four samples VOP1 of one edge sense stopped asking in the hold at 0.70 or 0.72 V while VOP2 asked (doc/comparator.rst, Ramp into a hold; run by hand on the comparator of commit befb87a with the deck of commit 6661280, 2026-12-25). The sram bench's start-up (pending: monocap:bench:sram) was not run.
+     - Built with R39. Study on the extracted converter with four forced decisions at ss_cold (doc/converter.rst, Start-up study): with 100 uA from EN rise from the EN-low operating point the hand-over came at 0.759 V; with 120 uA and VOUT held at 0 V at 0.697 V, where VOP1 and VOP2 both asked at the first two free decisions and no decision was missed, and VOUT regulated from 6.4 us; with VREF at 0.78 V as well, standing for a -20 mV offset, the hand-over and the first two requests were the same and VOUT regulated about 0.78 V from 3.4 us. Bench ramp on the extracted comparator, with VOUT ramped from 0.45 V to 0.68, 0.70 and 0.72 V over 2 us and held to 12.1 us: VOP1 asked in every race at tt, ss_cold and ff_hot; over 30 mismatch samples at ss_cold every period held a request, four races launched during the ramp near 0.52 V had none, and in four samples VOP1 of one edge sense stopped asking in the hold at 0.70 or 0.72 V while VOP2 asked; over 30 samples at tt and at ff_hot VOP1 asked in every race (doc/comparator.rst, Ramp into a hold; run by hand on the comparator of commit befb87a with the deck of commit 6661280, and at tt and ff_hot on commit 8bae806, 2026-12-25). The sram bench's start-up (pending: monocap:bench:sram) was not run.
    * - R41
      - EN low puts every slice of phase 1 into phase 2 at once, which is as many toggles at once. At tt with twelve slices in phase 1 at 0.783 V, VOUT jumps to about 0.953 V (0.935 V at ss_cold), and to about 0.966 V after the hand-over; a restart then begins above 0.9 V whatever the forced count. This holds for the plan as built, not only for the change.
      - medium

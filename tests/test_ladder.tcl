@@ -227,14 +227,16 @@ harness::case "levels that ask all run, each after the plots of the one before a
 
 # STALL LEVELS
 harness::case "a stall level of the fine ladder joins the CI ladder at its corner" {
-    harness::assert {[ladder::stall_points ss_cold {0.640 0.620}] eq "0.6320"} "[ladder::stall_points ss_cold {0.640 0.620}]"
+    harness::assert {[ladder::stall_points ss_cold {0.640 0.620}] eq "0.6440 0.6320"} "[ladder::stall_points ss_cold {0.640 0.620}]"
 }
 harness::case "a stall level joins no other corner" {
     harness::assert {[ladder::stall_points tt {0.640 0.620}] eq ""} "[ladder::stall_points tt {0.640 0.620}]"
     harness::assert {[ladder::stall_points ff_hot {0.640 0.620}] eq ""} "[ladder::stall_points ff_hot {0.640 0.620}]"
 }
 harness::case "a stall level that the main ladder runs is not run twice" {
-    harness::assert {[ladder::stall_points ss_cold {0.634 0.632 0.630}] eq ""} "[ladder::stall_points ss_cold {0.634 0.632 0.630}]"
+    harness::assert {[ladder::stall_points ss_cold {0.634 0.632 0.630}] eq "0.6440"} "[ladder::stall_points ss_cold {0.634 0.632 0.630}]"
+    harness::assert {[ladder::stall_points ss_cold {0.646 0.644 0.642}] eq "0.6320"} "[ladder::stall_points ss_cold {0.646 0.644 0.642}]"
+    harness::assert {[ladder::stall_points ss_cold {0.644 0.632}] eq ""} "[ladder::stall_points ss_cold {0.644 0.632}]"
 }
 
 # At 0.748 V at ss_cold (the comparator of commit cd20d5c) the operating

@@ -11,10 +11,14 @@ namespace eval ladder {
     variable bottom 0.0
     variable overshoot {0.81 0.85 0.90}
 
-    # Levels where make ladder-fine (2 mV steps, commit e75631f, 2026-12-23)
-    # found no request from either race, before the second rescue taps were
-    # built. The CI ladder judges each at its corner beside its band points.
-    variable stall_levels {ss_cold {0.632}}
+    # Levels where the fine ladder (2 mV steps) found no request from either
+    # race: 0.632 V at ss_cold on the comparator of commit e75631f, before the
+    # second rescue taps were built (2026-12-23), and 0.644 V at ss_cold on
+    # the comparator of commit 8bae806 with its second rescue taps cut off
+    # from the flag, as tests/faults/rescue2_cut.patch cuts them (0.664 to
+    # 0.580 V, 2026-12-25): the band that only the second taps cover. The CI
+    # ladder judges each at its corner beside its band points.
+    variable stall_levels {ss_cold {0.644 0.632}}
 
     # The CI ladder stops at its first failing level; the fine ladder,
     # which is there to find every stall band, sets LADDER_STOP=0.
