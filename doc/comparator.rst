@@ -401,6 +401,8 @@ A beyond level is one whose stage 32 does not reach its pin within the 10 us hol
 
 The fine ladder also ran at ss_cold on a copy of commit 8bae806 with tests/faults/rescue2_cut.patch applied, the comparator with its second rescue taps cut off from the flag, by hand on 2026-12-25: the command of ``make ladder-fine`` for ss_cold with LADDER_BOTTOM=0.58, stopped at 0.740 V, and the same deck from 0.664 V down, run as a second ngspice process. Every level from 0.780 to 0.740 V and from 0.664 to 0.650 V asked in both races; 0.648 and 0.646 V asked in the falling race only, 0.642 and 0.634 V in the rising race only, and 0.632 to 0.618 V in the falling race only; 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. At 0.644 V (stage 32 arriving 3.11 us after the first edge) neither race asked: a level that only the second rescue taps cover. The comparator as built asked in both races at 0.646, 0.644 and 0.642 V (the ladder's deck for those three levels on the extracted comparator of the CI run of commit 8bae806, run by hand). tools/ladder.tcl now holds 0.644 V among the stall levels of ss_cold, and the CI ladder judges it beside 0.632 V and the band points. With it, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` on the faulted copy gives alias_levels = 1 (0.644 V, 13 levels judged before the ladder stopped there), so spec:comp_alias fails.
 
+To judge some of the levels that are beyond at ss_cold, the ladder's deck for the comparator as built (the extracted comparator of the CI run of commit 8bae806) was run by hand with the find limit raised from 6.9 to 27 us and the run to 31 us, at 0.610, 0.600, 0.580, 0.560, 0.540, 0.520, 0.500, 0.480 and 0.460 V (two ngspice processes of one thread each, 2026-12-25). Stage 32 reached its pin at 9.1 us at 0.610 V, 11.1 us at 0.600 V and 19.1 us at 0.580 V, and at each of the three the falling race asked in the judged period and the rising race did not, which the row accepts. From 0.560 V down no pin of the output line fell below 0.4 V within 27 us, so those levels stay unjudged; the static level 0.450 V of the fine ladder asked. The CI ladder keeps its 10 us hold.
+
 Ramp into a hold
 ~~~~~~~~~~~~~~~~
 
@@ -417,7 +419,7 @@ The four faults are patches in tests/faults/, applied by signoff's faults check 
 
 - ring_gap cuts the pair's guard ring; ``make check-rings`` fails on it. Caught.
 - rescue_cut disconnects the rescue flag from the decision logic in layout and netlist: the NAND gates of VOP1 and VOP2 take their own request twice. The ladder then found no request at 0.700 V at ss_cold and 0.540 V at tt, where it stopped. Caught. (Run of 4a93461, before the second taps: 0.700 and 0.660 V at ss_cold, 0.540 V at tt; 0.68 V at ss_cold still asked, between the alias bands of that layout.)
-- rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. In the run of cd20d5c bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race, so it was not caught: the pins of the second taps load the lines, and the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off. The fine ladder on the faulted copy then found 0.644 V at ss_cold, where neither race asks without the second taps and both ask with them (Rescue and alias ladder above); the CI ladder now judges that level, and bench ladder on the faulted copy fails it at ss_cold.
+- rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. In the run of cd20d5c bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race, so it was not caught: the pins of the second taps load the lines, and the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off. The fine ladder on the faulted copy then found 0.644 V at ss_cold, where neither race asks without the second taps and both ask with them (Rescue and alias ladder above); the CI ladder now judges that level. In the CI run of commit f6c39ce (clean clone, 2026-12-25) signoff's faults check caught rescue2_cut: bench ladder on the faulted copy found no request at 0.644 V at ss_cold (alias_levels 1 at ss_cold, 0 at tt and ff_hot), so spec:comp_alias went from pass to fail, and the faults check passed 5 of 5.
 - stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold fails. Caught, now that row 4 is met without it.
 
 Checks of the figures

@@ -89,7 +89,7 @@ Findings
      - The rescue tap aliases too, at four times lower line speed. By extrapolation its bands meet VOP1 bands near 0.613 to 0.626 V at ss_cold and 0.45 V at tt, where neither decision asks for charge, so an overload that drags VOUT there can leave the converter stalled.
      - medium
      - Points in the middle of each predicted band of stage 32 and of the rescue tap join the CI ladder, and a ladder in 2 mV steps from 0.4 to 0.78 V runs outside CI. A band that remains is listed with its range; a second rescue tap is the answer held in reserve.
-     - The band points of bench ladder, and make ladder-fine (run of 2026-12-23 on commit e75631f, doc/comparator.rst, Rescue and alias ladder): no stall at tt or ff_hot; at ss_cold 0.632 V asked in neither race. Second rescue taps at stages 4 and 3 (stage 2 arrives 3 ns after the edge there and never fires) made it ask in hand edits of the extracted netlist and are built; the CI ladder judges 0.632 V at ss_cold and fault rescue2_cut cuts the second taps. The fine ladder on a copy with that fault found 0.644 V at ss_cold asking in neither race, a level where the comparator as built asks in both, and the CI ladder judges it as well (run by hand on commit 8bae806, 2026-12-25). On the comparator as built (clean clones of be7262d, 2026-12-24) the fine ladder ran whole at the three corners and no level failed; levels beyond the 10 us hold, 0.616 to 0.452 V at ss_cold among them, are judged by neither ladder (pending: monocap:study:ladder_fine).
+     - The band points of bench ladder, and make ladder-fine (run of 2026-12-23 on commit e75631f, doc/comparator.rst, Rescue and alias ladder): no stall at tt or ff_hot; at ss_cold 0.632 V asked in neither race. Second rescue taps at stages 4 and 3 (stage 2 arrives 3 ns after the edge there and never fires) made it ask in hand edits of the extracted netlist and are built; the CI ladder judges 0.632 V at ss_cold and fault rescue2_cut cuts the second taps. The fine ladder on a copy with that fault found 0.644 V at ss_cold asking in neither race, a level where the comparator as built asks in both, and the CI ladder judges it as well (run by hand on commit 8bae806, 2026-12-25); signoff's faults check caught rescue2_cut at that level in the CI run of commit f6c39ce. On the comparator as built (clean clones of be7262d, 2026-12-24) the fine ladder ran whole at the three corners and no level failed; levels beyond the 10 us hold, 0.616 to 0.452 V at ss_cold among them, are judged by neither ladder (pending: monocap:study:ladder_fine).
    * - R16
      - At ss_cold and 0.68 V with the rescue removed, the first race of each sense starts from a static line and reads "not arrived", so a level held long enough showed a request although later periods stall. The 20 mV steps also miss the predicted deep bands.
      - high

@@ -59,7 +59,7 @@ The simulated length of each bench at each corner follows the plan's figure defi
      - 171 us
      - 34.9 h
 
-CI on two cores for 60 minutes gives 120 CPU minutes. .ci/run on a clean clone of commit befb87a, which holds the comparator, the slice, the sequencer and the converter with benches seq and startup, took 187.1 CPU minutes (11,110 s user and 113 s system, by /usr/bin/time -v), 56.3 minutes on the eight cores of this machine while hand runs held two to four more processes (2026-12-25). Two runs of earlier states of this change that are not in the history, with the same benches and more runs beside them, took 255.7 and 280.7 CPU minutes (2026-12-24 and 25); the CPU time of the same work grows when the machine is crowded, and no run on two idle cores was made. Even 187.1 CPU minutes is at least 94 minutes on two cores, before any converter bench of the table above. The converter benches alone need 17 times the whole CI budget, and the idle bench alone needs 5.1 times it, because its row asks for at least 40 us of window at three corners.
+CI on two cores for 60 minutes gives 120 CPU minutes. .ci/run on a clean clone of commit befb87a, which holds the comparator, the slice, the sequencer and the converter with benches seq and startup, took 187.1 CPU minutes (11,110 s user and 113 s system, by /usr/bin/time -v), 56.3 minutes on the eight cores of this machine while hand runs held two to four more processes (2026-12-25). Two runs of earlier states of this change that are not in the history, with the same benches and more runs beside them, took 255.7 and 280.7 CPU minutes (2026-12-24 and 25); the CPU time of the same work grows when the machine is crowded, and no run on two idle cores was made. The same CI on clean clones of later commits, with the same cells: commit 8bae806 took 221.6 CPU minutes (13,180 s user and 114 s system) and 73.9 minutes, with 60 hand runs of bench ramp and a fine ladder at lower priority beside it; commit f6c39ce, which adds one ladder level at ss_cold, took 182.5 CPU minutes (10,849 s user and 102 s system) and 52.2 minutes, with two one-thread hand runs at the lowest priority beside it for its first 14 minutes (2026-12-25). Even 182.5 CPU minutes is at least 91 minutes on two cores, before any converter bench of the table above. The converter benches alone need 17 times the whole CI budget, and the idle bench alone needs 5.1 times it, because its row asks for at least 40 us of window at three corners.
 
 The budget does not close, and no row or window is eased to make it. What can be shortened, and how:
 
@@ -70,4 +70,4 @@ The budget does not close, and no row or window is eased to make it. What can be
 Converter parts in CI
 ---------------------
 
-The steps of the run of befb87a, in wall time on eight shared cores: setup 1 s, gds 2 s, tests 70 s (357 passed, one listed miss), rings 1 s, and signoff 3303 s, of it drc 202 s, lvs 55 s, pex 55 s, spec 1584 s and faults 1719 s. Within spec, the converter's bench seq ran its three corners side by side in 3.7 to 4.5 minutes each and bench startup in 16.5 to 17.5 minutes each, from deck to log, while the comparator benches comp, decide and ladder ran beside them. In the runs of earlier states named above, spec took 2131 and 2317 s, faults 2178 and 1781 s, and startup 22.8 to 25.8 minutes a corner. Of the faults, stage_missized re-runs the 30-sample comp bench at tt, and rescue_cut and rescue2_cut the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.
+The steps of the run of befb87a, in wall time on eight shared cores: setup 1 s, gds 2 s, tests 70 s (357 passed, one listed miss), rings 1 s, and signoff 3303 s, of it drc 202 s, lvs 55 s, pex 55 s, spec 1584 s and faults 1719 s. Within spec, the converter's bench seq ran its three corners side by side in 3.7 to 4.5 minutes each and bench startup in 16.5 to 17.5 minutes each, from deck to log, while the comparator benches comp, decide and ladder ran beside them. In the runs of earlier states named above, spec took 2131 and 2317 s, faults 2178 and 1781 s, and startup 22.8 to 25.8 minutes a corner. The run of f6c39ce: setup 0 s, gds 3 s, tests 117 s (377 passed, one listed miss), rings 1 s, and signoff 3008 s, of it drc 178 s, lvs 65 s, pex 65 s, spec 1391 s and faults 1617 s; seq took 2.9 to 3.2 minutes a corner and startup 15.1 to 15.8 minutes a corner, from deck to log. Of the faults, stage_missized re-runs the 30-sample comp bench at tt, and rescue_cut and rescue2_cut the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.

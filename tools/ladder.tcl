@@ -15,9 +15,11 @@ namespace eval ladder {
     # race: 0.632 V at ss_cold on the comparator of commit e75631f, before the
     # second rescue taps were built (2026-12-23), and 0.644 V at ss_cold on
     # the comparator of commit 8bae806 with its second rescue taps cut off
-    # from the flag, as tests/faults/rescue2_cut.patch cuts them (0.664 to
-    # 0.580 V, 2026-12-25): the band that only the second taps cover. The CI
-    # ladder judges each at its corner beside its band points.
+    # from the flag, as tests/faults/rescue2_cut.patch cuts them (levels run
+    # from 0.780 to 0.740 V and from 0.664 to 0.580 V, 2026-12-25), where the
+    # comparator as built asks in both races: a band that only the second
+    # taps cover. The CI ladder judges each at its corner beside its band
+    # points.
     variable stall_levels {ss_cold {0.644 0.632}}
 
     # The CI ladder stops at its first failing level; the fine ladder,
