@@ -74,7 +74,7 @@ Ports
    * - VREF
      - supply
      - VREF
-     - 0.8 V, reference line, pins and arbiters
+     - 0.8 V, reference line, pins and arbiters. It needs a low-impedance source (a buffer, or decoupling at the pin), because it draws charge at every race and a source resistance lowers the threshold. Every figure in these notes was taken with an ideal 0.8 V source.
    * - VOUT
      - supply
      - VOUT

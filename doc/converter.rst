@@ -31,12 +31,12 @@ The comparator sits under the far end of the right column's flying capacitors. T
    * - VIN
      - supply
      - 1.8 V
-     - 1.62 to 1.98 V
+     - 1.8 V, at which the rows are stated. At 1.62 V and ss_cold with 100 uA, VOUT falls below row 1's window.
      - met4 strap, x 32 to 40 um at the bottom edge
    * - VREF
      - input
      - 0.8 V
-     - reference, powers the reference line and the race flip-flops
+     - reference, powers the reference line and the race flip-flops. It needs a low-impedance source (a buffer, or decoupling at the pin), because it draws charge at every race and a source resistance lowers the comparator's threshold and mean VOUT with it. Every figure in these notes was taken with VREF from an ideal source, at 0.8 V unless a run says otherwise.
      - met2, x 43.9 to 44.1 um at y 67.8 um
    * - CLK
      - input
