@@ -12,9 +12,15 @@ Ven en 0 PWL(0 0 200n 0 201n {vdd})
 
 Xdut vin vref clk en vout 0 sc2to1
 
+* KLU, and a largest step of 20 ns in place of the 1 ns of the tran step:
+* at tt every printed figure stayed within 5 uV and 0.1 ns of the CI run of
+* 8d0b402, which had neither, and every count the same, in about half the
+* time (doc/time_budget.rst, CI time).
+.option klu
+
 .control
 save vin vout xdut.strobe xdut.vop1 xdut.vop2 xdut.xseq_clk
-tran 1n 6u
+tran 1n 6u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata startup_wave.txt v(vout) v(xdut.strobe) v(xdut.vop1) v(xdut.vop2)

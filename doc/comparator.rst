@@ -391,7 +391,7 @@ The plan's second rescue tap was tried against the stall level first as hand edi
 - stages 6 and 5: both races asked at 0.632 V, and 0.630 and 0.620 V asked in the falling race as before;
 - stages 4 and 3: both races asked at 0.632, 0.630 and 0.620 V, and 0.780 and 0.700 V asked as before.
 
-Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so the layout takes stages 4 and 3. The CI ladder now also judges 0.632 V at ss_cold, a stall level of the fine ladder, beside its band points (tools/ladder.tcl, stall_levels). On the comparator as built (commit cd20d5c) the fine ladder ran at ss_cold from 0.780 to 0.580 V (LADDER_BOTTOM=0.58, 2026-12-23): no level failed; every judged level asked in at least one race, the rising race did not ask at 0.628 to 0.618 V, and 0.748 V, 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. 0.748 V came out beyond because the operating point left pout_r1 at 0.29 V before the first edge, although in a separate run stage 32 arrived about 0.25 us after the first edge; the ladder has no state for such a level (a listed miss in tests/test_ladder.tcl). Then the fine ladder ran whole on the comparator as built (``LADDER_STOP=0 LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim signoff/sc2to1.toml ladder --corner C --samples 0``, the command of ``make ladder-fine`` for one corner, in clean clones of commit be7262d, one corner to a shared core, 2026-12-24; 65, 73 and 43 minutes at tt, ss_cold and ff_hot). No level failed, and no level from 0.81 to 0.90 V asked, at any corner:
+Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so the layout takes stages 4 and 3. The CI ladder now also judges 0.632 V at ss_cold, a stall level of the fine ladder (tools/ladder.tcl, stall_levels). The stall levels of a corner run first, in a deck of their own (stall.sp in the run folder); where one asks in neither race, the CI ladder stops there and runs neither its main levels nor its band points, and the overshoot levels still run. They count among the band points in alias_band_points, as they did when they ran with them. On the comparator as built (commit cd20d5c) the fine ladder ran at ss_cold from 0.780 to 0.580 V (LADDER_BOTTOM=0.58, 2026-12-23): no level failed; every judged level asked in at least one race, the rising race did not ask at 0.628 to 0.618 V, and 0.748 V, 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. 0.748 V came out beyond because the operating point left pout_r1 at 0.29 V before the first edge, although in a separate run stage 32 arrived about 0.25 us after the first edge; the ladder has no state for such a level (a listed miss in tests/test_ladder.tcl). Then the fine ladder ran whole on the comparator as built (``LADDER_STOP=0 LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim signoff/sc2to1.toml ladder --corner C --samples 0``, the command of ``make ladder-fine`` for one corner, in clean clones of commit be7262d, one corner to a shared core, 2026-12-24; 65, 73 and 43 minutes at tt, ss_cold and ff_hot). No level failed, and no level from 0.81 to 0.90 V asked, at any corner:
 
 - tt: 171 levels asked in both races; 0.484 to 0.474 V were beyond; 0.426 V was static and asked, and the 13 levels below it are inferred. The level 0.506 V that was beyond on commit e75631f arrived and asked.
 - ff_hot: 139 levels asked in both races; 0.502 to 0.492 V were beyond; 0.490 V was static and asked, and 45 levels are inferred.
@@ -399,7 +399,7 @@ Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so 
 
 A beyond level is one whose stage 32 does not reach its pin within the 10 us hold, and neither ladder judges it, so the 83 levels from 0.616 to 0.452 V at ss_cold and the beyond levels at tt and ff_hot stay unjudged. That stays in signoff/pending (monocap:study:ladder_fine).
 
-The fine ladder also ran at ss_cold on a copy of commit 8bae806 with tests/faults/rescue2_cut.patch applied, the comparator with its second rescue taps cut off from the flag, by hand on 2026-12-25: the command of ``make ladder-fine`` for ss_cold with LADDER_BOTTOM=0.58, stopped at 0.740 V, and the same deck from 0.664 V down, run as a second ngspice process. Every level from 0.780 to 0.740 V and from 0.664 to 0.650 V asked in both races; 0.648 and 0.646 V asked in the falling race only, 0.642 and 0.634 V in the rising race only, and 0.632 to 0.618 V in the falling race only; 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. At 0.644 V (stage 32 arriving 3.11 us after the first edge) neither race asked: a level that only the second rescue taps cover. The comparator as built asked in both races at 0.646, 0.644 and 0.642 V (the ladder's deck for those three levels on the extracted comparator of the CI run of commit 8bae806, run by hand). tools/ladder.tcl now holds 0.644 V among the stall levels of ss_cold, and the CI ladder judges it beside 0.632 V and the band points. With it, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` on the faulted copy gives alias_levels = 1 (0.644 V, 13 levels judged before the ladder stopped there), so spec:comp_alias fails.
+The fine ladder also ran at ss_cold on a copy of commit 8bae806 with tests/faults/rescue2_cut.patch applied, the comparator with its second rescue taps cut off from the flag, by hand on 2026-12-25: the command of ``make ladder-fine`` for ss_cold with LADDER_BOTTOM=0.58, stopped at 0.740 V, and the same deck from 0.664 V down, run as a second ngspice process. Every level from 0.780 to 0.740 V and from 0.664 to 0.650 V asked in both races; 0.648 and 0.646 V asked in the falling race only, 0.642 and 0.634 V in the rising race only, and 0.632 to 0.618 V in the falling race only; 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. At 0.644 V (stage 32 arriving 3.11 us after the first edge) neither race asked: a level that only the second rescue taps cover. The comparator as built asked in both races at 0.646, 0.644 and 0.642 V (the ladder's deck for those three levels on the extracted comparator of the CI run of commit 8bae806, run by hand). tools/ladder.tcl now holds 0.644 V among the stall levels of ss_cold, and the CI ladder judges it with 0.632 V before its main levels. With it, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` on the faulted copy gives alias_levels = 1 (0.644 V, 13 levels judged before the ladder stopped there), so spec:comp_alias fails.
 
 To judge some of the levels that are beyond at ss_cold, the ladder's deck for the comparator as built (the extracted comparator of the CI run of commit 8bae806) was run by hand with the find limit raised from 6.9 to 27 us and the run to 31 us, at 0.610, 0.600, 0.580, 0.560, 0.540, 0.520, 0.500, 0.480 and 0.460 V (two ngspice processes of one thread each, 2026-12-25). Stage 32 reached its pin at 9.1 us at 0.610 V, 11.1 us at 0.600 V and 19.1 us at 0.580 V, and at each of the three the falling race asked in the judged period and the rising race did not, which the row accepts. From 0.560 V down no pin of the output line fell below 0.4 V within 27 us, so those levels stay unjudged; the static level 0.450 V of the fine ladder asked. The CI ladder keeps its 10 us hold.
 
@@ -415,12 +415,13 @@ Over 30 mismatch samples at ss_cold (``signoff sim signoff/sc2to1.toml ramp --co
 Planted faults
 --------------
 
-The four faults are patches in tests/faults/, applied by signoff's faults check to a copy of the project (run of commit cd20d5c, build/signoff/sc2to1/faults):
+The faults are patches in tests/faults/, applied by signoff's faults check to a copy of the project (run of commit cd20d5c, build/signoff/sc2to1/faults, unless an item names another run):
 
 - ring_gap cuts the pair's guard ring; ``make check-rings`` fails on it. Caught.
 - rescue_cut disconnects the rescue flag from the decision logic in layout and netlist: the NAND gates of VOP1 and VOP2 take their own request twice. The ladder then found no request at 0.700 V at ss_cold and 0.540 V at tt, where it stopped. Caught. (Run of 4a93461, before the second taps: 0.700 and 0.660 V at ss_cold, 0.540 V at tt; 0.68 V at ss_cold still asked, between the alias bands of that layout.)
 - rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. In the run of cd20d5c bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race, so it was not caught: the pins of the second taps load the lines, and the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off. The fine ladder on the faulted copy then found 0.644 V at ss_cold, where neither race asks without the second taps and both ask with them (Rescue and alias ladder above); the CI ladder now judges that level. In the CI run of commit f6c39ce (clean clone, 2026-12-25) signoff's faults check caught rescue2_cut: bench ladder on the faulted copy found no request at 0.644 V at ss_cold (alias_levels 1 at ss_cold, 0 at tt and ff_hot), so spec:comp_alias went from pass to fail, and the faults check passed 5 of 5.
-- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold fails. Caught, now that row 4 is met without it.
+- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold failed (run of cd20d5c). The entry was aimed at that row until the CI run on record for commit aad83a1 did not end within its 7200 s: aimed at row 4, the fault re-runs the 30 comp samples one after another (about 86 minutes in the clean-clone run of commit 8d0b402). A mis-sized stage is a systematic offset, so the entry now names comp_offset_corners, the nominal VOP1 threshold at every corner within 12 mV. Bench decide at tt on a copy with the patch, run by hand (``signoff sim signoff/sc2to1.toml decide --corner tt``, 2026-12-26, stopped after its VOP1 search) bracketed the rising threshold between 15.61 and 16.11 mV and the falling one between 5.0 and 5.5 mV, so vop1_threshold_mv is about 15.9 mV at tt, over the 12 mV of the row. CI no longer shows row 4 catching the fault; the run of cd20d5c above did.
+- The ladder faults now meet the stall levels first. On a copy of the working tree of this change with tests/faults/rescue2_cut.patch applied, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` (2026-12-26) judged 0.644 V first: stage 32 arrived at 3.11 us and neither race asked, so the ladder skipped 0.632 V, its 40 main levels and the band points, ran the three overshoot levels, and printed alias_levels = 1.
 
 Checks of the figures
 ---------------------

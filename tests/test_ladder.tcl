@@ -239,6 +239,34 @@ harness::case "a stall level that the main ladder runs is not run twice" {
     harness::assert {[ladder::stall_points ss_cold {0.644 0.632}] eq ""} "[ladder::stall_points ss_cold {0.644 0.632}]"
 }
 
+# The stall levels run before the main ladder, so that a ladder that stops
+# at failures ends at a failing stall level.
+harness::case "the main ladder runs after stall levels that asked, just above half the supply" {
+    set stall [dict create 0.6440 {3e-06 none 0.91 0} 0.6320 {3e-06 none 0 0.91}]
+    harness::assert {[ladder::main_runs $stall 1.8 1]} "the main ladder did not run"
+}
+harness::case "a stall level that asked in neither race, just below half the supply, stops a stopping ladder" {
+    set stall [dict create 0.6440 {3e-06 none 0.89 0.89} 0.6320 skipped]
+    harness::assert {![ladder::main_runs $stall 1.8 1]} "the main ladder ran"
+    set stall [dict create 0.6440 {3e-06 none 1.8 1.8} 0.6320 {3e-06 none 0.89 0.89}]
+    harness::assert {![ladder::main_runs $stall 1.8 1]} "the main ladder ran after a later stall level failed"
+}
+harness::case "a failing stall level does not stop the fine ladder" {
+    set stall [dict create 0.6440 {3e-06 none 0 0}]
+    harness::assert {[ladder::main_runs $stall 1.8 0]} "the fine ladder stopped"
+}
+harness::case "with no stall levels the main ladder runs" {
+    harness::assert {[ladder::main_runs [dict create] 1.8 1]} "the main ladder did not run"
+}
+harness::case "a garbled stop flag for the main ladder fails" {
+    harness::assert {[catch {ladder::main_runs [dict create] 1.8 yes}]} "a garbled stop flag passed"
+}
+harness::case "a main ladder that did not run counts every level skipped" {
+    set results [dict merge [ladder::skipped_all {0.780 0.760 0.740}] [dict create 0.6440 {3e-06 none 0 0}]]
+    set verdict [ladder::judge $results 1.8]
+    harness::assert {[dict get $verdict skipped] == 3 && [dict get $verdict failed] eq "0.6440" && [dict get $verdict judged] == 1} "$verdict"
+}
+
 # At 0.748 V at ss_cold (the comparator of commit cd20d5c) the operating
 # point left pout_r1 at 0.29 V before the first edge, and the level came
 # out "beyond", which neither ladder judges, although stage 32 arrived at

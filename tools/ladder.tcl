@@ -18,8 +18,8 @@ namespace eval ladder {
     # from the flag, as tests/faults/rescue2_cut.patch cuts them (levels run
     # from 0.780 to 0.740 V and from 0.664 to 0.580 V, 2026-12-25), where the
     # comparator as built asks in both races: a band that only the second
-    # taps cover. The CI ladder judges each at its corner beside its band
-    # points.
+    # taps cover. The CI ladder judges each at its corner before its main
+    # levels, and stops there if one asks in neither race.
     variable stall_levels {ss_cold {0.644 0.632}}
 
     # The CI ladder stops at its first failing level; the fine ladder,
@@ -312,6 +312,24 @@ proc ladder::judge {results supply} {
     return [dict create judged $judged static $static beyond $beyond inferred $inferred skipped $skipped failed $failed]
 }
 
+# Whether the main ladder runs after the stall levels: always, unless the
+# ladder stops at failures and a stall level asked in neither race.
+proc ladder::main_runs {stall_results supply stop} {
+    if {$stop ni {0 1}} {
+        error "ladder: the stop flag must be 0 or 1, got '$stop'"
+    }
+    return [expr {!$stop || [llength [dict get [judge $stall_results $supply] failed]] == 0}]
+}
+
+# The results of a main ladder that was not run: every level skipped.
+proc ladder::skipped_all {levels} {
+    set results [dict create]
+    foreach level $levels {
+        dict set results $level skipped
+    }
+    return $results
+}
+
 # RUN
 
 proc ladder::simulate {folder name header netlist levels supply stop {need_reference 1}} {
@@ -351,10 +369,27 @@ proc ladder::main {} {
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
 
+    # STALL LEVELS
+    # The stall levels of the corner run first, in a deck of their own: a
+    # fault that stalls the comparator fails there, and a stopping ladder
+    # then runs neither its main levels nor its band points.
+    set stall_levels [stall_points $::env(SIGNOFF_CORNER) [levels]]
+    set stall_results [dict create]
+    set stall_reference {}
+    if {[llength $stall_levels] > 0} {
+        set stall [simulate $folder stall $header $netlist [lsort -decreasing -real $stall_levels] $supply $stop_at_failure 0]
+        set stall_results [dict get $stall levels]
+        set stall_reference [dict get $stall reference]
+    }
+
     # MAIN LADDER AND OVERSHOOT LEVELS
     # Above VREF no request is the right answer, so the overshoot levels
     # never stop early.
-    set main [simulate $folder ladder $header $netlist [levels] $supply $stop_at_failure]
+    if {[main_runs $stall_results $supply $stop_at_failure]} {
+        set main [simulate $folder ladder $header $netlist [levels] $supply $stop_at_failure]
+    } else {
+        set main [dict create reference $stall_reference levels [skipped_all [levels]]]
+    }
     set above [simulate $folder overshoot $header $netlist $overshoot $supply 0 0]
     set reference [dict get $main reference]
 
@@ -363,11 +398,10 @@ proc ladder::main {} {
     # band points are not run.
     set band_levels {}
     set band_results [dict create]
-    if {[llength [dict get [judge [dict get $main levels] $supply] failed]] == 0} {
+    if {[llength [dict get [judge [dict merge [dict get $main levels] $stall_results] $supply] failed]] == 0} {
         set band_levels [lsort -unique -real [concat \
             [bands [dict get $main levels] $reference stage32] \
-            [bands [dict get $main levels] $reference rescue] \
-            [stall_points $::env(SIGNOFF_CORNER) [levels]]]]
+            [bands [dict get $main levels] $reference rescue]]]
     }
     if {[llength $band_levels] > 0} {
         set bands [simulate $folder bands $header $netlist [lsort -decreasing -real $band_levels] $supply $stop_at_failure 0]
@@ -375,7 +409,9 @@ proc ladder::main {} {
     }
 
     # FIGURES
-    set ladder [judge [dict merge [dict get $main levels] $band_results] $supply]
+    # The stall levels count among the band points, as they did when they
+    # ran with them.
+    set ladder [judge [dict merge [dict get $main levels] $stall_results $band_results] $supply]
     set requests 0
     dict for {level result} [dict get $above levels] {
         if {[lindex $result 0] in {beyond inferred} || [asked $result $supply]} {
@@ -389,14 +425,18 @@ proc ladder::main {} {
     puts "alias_inferred = [dict get $ladder inferred]"
     puts "alias_skipped = [dict get $ladder skipped]"
     puts "alias_hold_limit_us = [expr {$hold_limit * 1e6}]"
-    puts "alias_band_points = [llength $band_levels]"
+    puts "alias_band_points = [expr {[llength $band_levels] + [llength $stall_levels]}]"
     puts "overshoot_requests = $requests"
-    puts "ladder_reference_ns = [format %.3f [expr {$reference * 1e9}]]"
+    if {$reference ne {}} {
+        puts "ladder_reference_ns = [format %.3f [expr {$reference * 1e9}]]"
+    } else {
+        puts "# the main ladder did not run and no stall level timed the reference race"
+    }
     foreach level [dict get $ladder failed] {
         puts "# no request at $level V"
     }
     if {[dict get $ladder skipped] > 0} {
-        puts "# the ladder stopped at its first failing level: [dict get $ladder skipped] lower levels and the band points were not run"
+        puts "# the ladder stopped at its first failing level: [dict get $ladder skipped] levels and the band points were not run"
     }
 }
 
