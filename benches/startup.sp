@@ -12,15 +12,16 @@ Ven en 0 PWL(0 0 200n 0 201n {vdd})
 
 Xdut vin vref clk en vout 0 sc2to1
 
-* KLU, and a largest step of 20 ns in place of the 1 ns of the tran step:
-* at tt every printed figure stayed within 5 uV and 0.1 ns of the CI run of
-* 8d0b402, which had neither, and every count the same, in about half the
-* time (doc/time_budget.rst, CI time).
+* KLU: at the three corners the VOUT figures stayed within 10 uV and the
+* STROBE times within 0.5 ns of the runs without it, every count the same,
+* in about two thirds of the time (doc/time_budget.rst, CI time). The time
+* step stays at the 1 ns of the tran step: with a largest step of 20 ns
+* STROBE rose twice near 0.88 us at ss_cold.
 .option klu
 
 .control
 save vin vout xdut.strobe xdut.vop1 xdut.vop2 xdut.xseq_clk
-tran 1n 6u 0 20n
+tran 1n 6u
 set wr_singlescale
 set wr_vecnames
 wrdata startup_wave.txt v(vout) v(xdut.strobe) v(xdut.vop1) v(xdut.vop2)

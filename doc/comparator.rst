@@ -420,8 +420,8 @@ The faults are patches in tests/faults/, applied by signoff's faults check to a 
 - ring_gap cuts the pair's guard ring; ``make check-rings`` fails on it. Caught.
 - rescue_cut disconnects the rescue flag from the decision logic in layout and netlist: the NAND gates of VOP1 and VOP2 take their own request twice. The ladder then found no request at 0.700 V at ss_cold and 0.540 V at tt, where it stopped. Caught. (Run of 4a93461, before the second taps: 0.700 and 0.660 V at ss_cold, 0.540 V at tt; 0.68 V at ss_cold still asked, between the alias bands of that layout.)
 - rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. In the run of cd20d5c bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race, so it was not caught: the pins of the second taps load the lines, and the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off. The fine ladder on the faulted copy then found 0.644 V at ss_cold, where neither race asks without the second taps and both ask with them (Rescue and alias ladder above); the CI ladder now judges that level. In the CI run of commit f6c39ce (clean clone, 2026-12-25) signoff's faults check caught rescue2_cut: bench ladder on the faulted copy found no request at 0.644 V at ss_cold (alias_levels 1 at ss_cold, 0 at tt and ff_hot), so spec:comp_alias went from pass to fail, and the faults check passed 5 of 5.
-- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold failed (run of cd20d5c). The entry was aimed at that row until the CI run on record for commit aad83a1 did not end within its 7200 s: aimed at row 4, the fault re-runs the 30 comp samples one after another (about 86 minutes in the clean-clone run of commit 8d0b402). A mis-sized stage is a systematic offset, so the entry now names comp_offset_corners, the nominal VOP1 threshold at every corner within 12 mV. Bench decide at tt on a copy with the patch, run by hand (``signoff sim signoff/sc2to1.toml decide --corner tt``, 2026-12-26, stopped after its VOP1 search) bracketed the rising threshold between 15.61 and 16.11 mV and the falling one between 5.0 and 5.5 mV, so vop1_threshold_mv is about 15.9 mV at tt, over the 12 mV of the row. CI no longer shows row 4 catching the fault; the run of cd20d5c above did.
-- The ladder faults now meet the stall levels first. On a copy of the working tree of this change with tests/faults/rescue2_cut.patch applied, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` (2026-12-26) judged 0.644 V first: stage 32 arrived at 3.11 us and neither race asked, so the ladder skipped 0.632 V, its 40 main levels and the band points, ran the three overshoot levels, and printed alias_levels = 1.
+- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold failed (run of cd20d5c). The entry was aimed at that row until the CI run on record for commit aad83a1 did not end within its 7200 s: aimed at row 4, the fault re-runs the 30 comp samples one after another (about 86 minutes in the clean-clone run of commit 8d0b402). A mis-sized stage is a systematic offset, so the entry now names comp_offset_corners, the nominal VOP1 threshold at every corner within 12 mV. Bench decide at tt on a copy with the patch, run by hand (``signoff sim signoff/sc2to1.toml decide --corner tt``, 2026-12-26, stopped after its VOP1 search) bracketed the rising threshold between 15.61 and 16.11 mV and the falling one between 5.0 and 5.5 mV, so vop1_threshold_mv is about 15.9 mV at tt, over the 12 mV of the row. In the CI run of commit 0682cd4 (clean clone, 2026-12-26) signoff's faults check caught it by comp_offset_corners: 15.86, 5.28 and 28.70 mV at tt, ss_cold and ff_hot. CI no longer shows row 4 catching the fault; the run of cd20d5c above did.
+- The ladder faults now meet the stall levels first. On a copy of the working tree of this change with tests/faults/rescue2_cut.patch applied, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` (2026-12-26) judged 0.644 V first: stage 32 arrived at 3.11 us and neither race asked, so the ladder skipped 0.632 V, its 40 main levels and the band points, ran the three overshoot levels, and printed alias_levels = 1. In the CI run of commit 0682cd4 the faults check caught rescue2_cut so at ss_cold (0 at tt and ff_hot), and rescue_cut at 0.540 V at tt, where its main ladder stopped, and at 0.644 V at ss_cold, in the stall deck; rescue_cut asked at every level at ff_hot.
 
 Checks of the figures
 ---------------------

@@ -219,6 +219,8 @@ The counts of decisions are printed only when all twelve STROBE edges were found
 
 The figures come from ``signoff sim signoff/sc2to1.toml startup --corner tt,ss_cold,ff_hot``, after ``make gds``, on a working tree with the cells and benches of commit befb87a, whose counter forces four decisions, run before they were committed (2026-12-24). The three corners ran side by side in 33 to 34 minutes each, from deck to log, on eight cores shared with five study runs and bench seq. ``signoff run signoff/sc2to1.toml`` in .ci/run on a clean clone of befb87a gave the same figures to every digit of its table (2026-12-25; doc/sc2to1_spec_table.md), in 16.5 to 17.5 minutes a corner from deck to log.
 
+The bench runs with KLU (doc/time_budget.rst, CI time). Hand runs with it at the three corners (2026-12-26) kept the VOUT figures within 10 uV of the CI run of commit 8d0b402, the STROBE times within 0.5 ns, and every count. The CI run of commit 0682cd4 ran it with a largest step of 20 ns as well; at ss_cold VOP1, VOP2 and STROBE then fell together for about 5 ns at 0.876 us, so STROBE rose twice and lost_clocks read 1, while the 1 ns run shows VOP1 and VOP2 dipping only to 1.60 V there. The step stays at 1 ns.
+
 .. list-table::
    :header-rows: 1
 

@@ -63,11 +63,31 @@ CI on two cores for 60 minutes gives 120 CPU minutes. .ci/run on a clean clone o
 
 The budget does not close, and no row or window is eased to make it. What can be shortened, and how:
 
-- The largest step of the converter decks can be raised from 1 ns to 20 ns, about 35% less CPU in the hand run above, once a comparison of every figure on one bench at both settings shows no change. The races stay resolved by the time-step control at reltol 1e-4.
+- The largest step of the converter decks was to be raised from 1 ns to 20 ns, about 35% less CPU in the hand run above, once a comparison of every figure on one bench at both settings showed no change. Bench startup with KLU and a 20 ns largest step (CI run of commit 0682cd4, below) gave the VOUT figures at tt and ff_hot within 10 uV, the STROBE times within 0.1 ns and every count the same as the CI run of 8d0b402, but at ss_cold VOP1, VOP2 and STROBE fell together for about 5 ns at 0.876 us, where the 1 ns run shows VOP1 and VOP2 dipping to 1.60 V, so STROBE rose twice, lost_clocks read 1 and the later STROBE edges were counted one off. The decks keep the 1 ns step.
 - light, heavy and step start from an .ic at their operating point with alternating phases (R13), so their hold before the window can shrink from 10 us to the settling that the .ic leaves, which a run outside CI has to show first.
 - The idle window cannot be shortened below the row's 40 us, so idle, and with it the other converter benches, runs outside CI (make spec on more cores, where a three-corner run of all of them takes about 35 CPU hours) unless the cost per simulated us falls by an order of magnitude. Each of its rows then stays in signoff/pending with the figure of its last run.
 
 Converter parts in CI
 ---------------------
 
-The steps of the run of befb87a, in wall time on eight shared cores: setup 1 s, gds 2 s, tests 70 s (357 passed, one listed miss), rings 1 s, and signoff 3303 s, of it drc 202 s, lvs 55 s, pex 55 s, spec 1584 s and faults 1719 s. Within spec, the converter's bench seq ran its three corners side by side in 3.7 to 4.5 minutes each and bench startup in 16.5 to 17.5 minutes each, from deck to log, while the comparator benches comp, decide and ladder ran beside them. In the runs of earlier states named above, spec took 2131 and 2317 s, faults 2178 and 1781 s, and startup 22.8 to 25.8 minutes a corner. The run of f6c39ce: setup 0 s, gds 3 s, tests 117 s (377 passed, one listed miss), rings 1 s, and signoff 3008 s, of it drc 178 s, lvs 65 s, pex 65 s, spec 1391 s and faults 1617 s; seq took 2.9 to 3.2 minutes a corner and startup 15.1 to 15.8 minutes a corner, from deck to log. Of the faults, stage_missized re-runs the 30-sample comp bench at tt, and rescue_cut and rescue2_cut the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.
+The steps of the run of befb87a, in wall time on eight shared cores: setup 1 s, gds 2 s, tests 70 s (357 passed, one listed miss), rings 1 s, and signoff 3303 s, of it drc 202 s, lvs 55 s, pex 55 s, spec 1584 s and faults 1719 s. Within spec, the converter's bench seq ran its three corners side by side in 3.7 to 4.5 minutes each and bench startup in 16.5 to 17.5 minutes each, from deck to log, while the comparator benches comp, decide and ladder ran beside them. In the runs of earlier states named above, spec took 2131 and 2317 s, faults 2178 and 1781 s, and startup 22.8 to 25.8 minutes a corner. The run of f6c39ce: setup 0 s, gds 3 s, tests 117 s (377 passed, one listed miss), rings 1 s, and signoff 3008 s, of it drc 178 s, lvs 65 s, pex 65 s, spec 1391 s and faults 1617 s; seq took 2.9 to 3.2 minutes a corner and startup 15.1 to 15.8 minutes a corner, from deck to log. Of the faults, stage_missized then re-ran the 30-sample comp bench at tt (bench decide at three corners since commit 0682cd4, CI time below), and rescue_cut and rescue2_cut re-run the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.
+
+CI time
+-------
+
+CI stops a run at 7200 s. The CI run on record for commit aad83a1 did not end within it: its log shows tests 235 s, drc 523 s, lvs 184 s, pex 184 s and spec 3780 s, and no line of the faults check. On this machine, .ci/run on a clean clone of commit 8d0b402, the same design, took 9118 s of signoff, of it faults 5197 s (2026-12-25). A fault's check runs on the cores of the whole run divided by the number of faults, one core each for five faults on eight cores, so a fault runs the corners and samples of its row one after another, and the longest fault sets the length of the check. From the file times of that run's folders:
+
+- stage_missized, aimed at row 4, re-ran the 30 comp samples for about 86 minutes; the searches on the faulted comparator took 9 to 14 levels a sample, against 7 to 9 without the fault.
+- rescue2_cut ran the ladder at tt (about 26 minutes), at ss_cold through its 40 main levels and the overshoot levels to its band points, where 0.644 V failed (about 24 minutes), and at ff_hot (about 14 minutes).
+- rescue_cut took about 34 minutes, stopping at 0.540 V at tt and at its fifth level at ss_cold.
+
+Commit 0682cd4 and the one after it change four things. No row or limit changes, and the five faults stay:
+
+- stage_missized names comp_offset_corners, the nominal VOP1 threshold at every corner, which bench decide gives at three corners (doc/comparator.rst, Planted faults).
+- The ladder runs the stall levels of a corner first and stops there when one asks in neither race, so rescue2_cut at ss_cold costs one level and the three overshoot levels. By hand on the faulted copy at ss_cold that took about 6 minutes, with three other one-thread runs beside it.
+- Bench startup runs with KLU. Hand runs on clean clones of aad83a1 with the bench edited (``signoff sim signoff/sc2to1.toml startup``, 2026-12-26, three to five one-thread runs on the machine): at tt 20.1 minutes from deck to log with KLU, where the bench as it was had not ended after 28 minutes, when it was stopped; at ss_cold and ff_hot 18.0 and 17.1 minutes with KLU, beside the CI run of 0682cd4. Against the CI run of 8d0b402, without KLU, the VOUT figures (peak_v, forced_end_v, final_v) stayed within 10 uV, the STROBE times within 0.5 ns and every count the same at each corner. KLU with a largest step of 20 ns took 12.7 minutes, and commit 0682cd4 ran the bench so; it changed the figures at ss_cold (Benches of the converter above), so the step went back to 1 ns after that CI run.
+- The converter's rows come first among the rows of signoff/sc2to1.toml. signoff starts the runs of the rows in their order, those of the locked file first, so bench startup starts right after the 30 comp samples of row 4 instead of last.
+
+.ci/run on a clean clone of commit 0682cd4 (this machine, HOME empty, /usr/bin/time -v, 2026-12-26) ended green, SIGNOFF OPEN, in 90.5 minutes and 397.9 CPU minutes (23,723 s user and 152 s system), with two one-thread hand runs of bench startup beside it for 18 of its minutes: setup 1 s, gds 6 s, tests 182 s (383 passed, one listed miss), rings 0 s and signoff 5239 s. Within signoff, pex and lvs took 198 s and drc 428 s beside spec, spec 2795 s and faults 2442 s. Bench startup took 15 to 17 minutes a corner, from deck to log, and the ladder at ss_cold, started after it, was the last run of spec. Of the faults, rescue2_cut took about 41 minutes (ss_cold 5, tt 25, ff_hot 11) and stage_missized about 40 (decide at ss_cold 15 minutes, tt 9, ff_hot 16), one corner after another. That run had the 20 ns largest step in bench startup; the commit after it runs the bench with KLU alone.
+
+The eight cores of this machine do not give eight times one run. Copies of one comp deck (tt_sample_1 of the run of 8d0b402, seven searched levels), started together with nothing else running (2026-12-26), took 72.5 s alone, 73.6 and 74.3 s two at a time, 103.6 to 106.3 s four at a time and 301.0 to 306.4 s eight at a time. In the run of 8d0b402 the 30 comp samples, eight at a time, took 100 to 183 s each from deck to log, so the crowding changes from hour to hour, and that of the CI host is not known. signoff keeps its default of one run for each core.
