@@ -209,6 +209,8 @@ Every figure below comes from the extracted comparator in ``signoff run signoff/
      - 0 / 0
      - comp_alias and comp_overshoot, 0: met
 
+Row comp_offset_corners now reads threshold_mv of bench comp, run once without mismatch at each corner, the same search of VOP1 as the first one of bench decide; bench decide still prints vop1_threshold_mv, and its decision times start from its own thresholds. On a clean clone of commit 6dc85f7 (``signoff sim signoff/sc2to1.toml comp --corner tt,ss_cold,ff_hot --samples 0``, 2026-12-26, 2.9 minutes for the three corners side by side) comp gave +1.25 / +0.75, -0.20 / +0.25 and +1.75 / -0.20 mV at tt, ss_cold and ff_hot, rising / falling, in 7, 7 and 8 searched levels. Bench decide in the CI run of 6dc85f7 gave +1.25 / +0.75, -0.21 / +0.25 and +1.75 / -0.20 mV: the two benches agree to the 0.5 mV bracket of the search.
+
 The threshold over mismatch (bench comp, 30 fixed-seed samples at tt, the corner that row 4 names):
 
 .. list-table::
@@ -375,6 +377,8 @@ Rescue and alias ladder
 
 Bench ladder (run of cd20d5c) judged 23 levels at tt, 15 at ss_cold and 15 at ff_hot (with 6, 8 and 0 band points; at ss_cold one of them is the fine ladder's stall level, 0.632 V), and every one asked for charge. One static level at each corner (0.42, 0.44 and 0.48 V) stands for the levels below it. Levels whose stage 32 did not reach its pin within the 10 us hold limit are left to the fine ladder: two at tt (0.480 V and the band point 0.4840 V), eleven at ss_cold (0.640 V, 0.46 to 0.60 V, and the band points 0.6393 and 0.6369 V) and one at ff_hot (0.50 V). At ss_cold the rising race did not ask at 0.620 and 0.6214 V, where the falling race did; that is the band of R31, and the row asks for one edge sense only. At 0.632 V both races asked. No level from 0.81 to 0.90 V asked. Before the second rescue taps (run of 4a93461) the counts were 24, 16 and 15 judged levels with 5, 7 and 0 band points, also all asking.
 
+The ladder deals its stall levels, its main levels and its band points each into three decks, level i to deck i mod 3, and runs the decks of each at once, one ngspice thread each, with the one overshoot deck beside the main decks (tools/ladder.tcl, decks; NAME_1.sp to NAME_3.sp in the run folder). Deck 1 holds the top level and times the reference race. Each deck finds its own first static level and infers the rest of its levels from it, so a corner now judges up to three static levels in place of one. In the CI run of commit 6dc85f7 (clean clone, 2026-12-26), with one deck at a time, the ladder took 42, 56 and 23 minutes at tt, ss_cold and ff_hot from its command to its figures, on eight shared cores; at ss_cold the stall deck took 5 minutes, the main ladder 32, the overshoot deck 5 and the band points 14, and the ladder was the last run of spec. With the three decks, ``signoff sim signoff/sc2to1.toml ladder --corner tt,ss_cold --samples 0`` on a clean clone of 6dc85f7 with the new tools/ladder.tcl (2026-12-26, beside the faults check of that CI run) took 14.1 minutes at tt and 19.6 at ss_cold. Every level's line (arrival, rescue, rise and fall) was the same to the printed digit as in the CI run, and so were ladder_reference_ns, the band points and alias_levels (0), except that 0.380 and 0.400 V at tt and 0.400 and 0.420 V at ss_cold were judged static, and asked in both races, where the CI run had inferred them: alias_judged 25 and 18, alias_static 3 and 3.
+
 Below about 0.5 V the pins of the output line, powered from VREF, stop at ratioed levels (pout_r1 reached 0.34 V at 0.46 V at tt), so a stage-32 "arrival" there is the pin crossing 0.4 V, not the line crossing half its supply (R35).
 
 The fine ladder (``make ladder-fine``, 191 levels from 0.4 to 0.78 V in 2 mV steps at each corner, every level run, LADDER_STOP=0) ran on 2026-12-23 on the comparator of commit e75631f, before the second rescue taps, one corner to a core. Its ngspice runs grew by about 0.13 GB a minute, because every level's waveforms stayed in memory; the deck now destroys each level's plots once they are read (tests/test_ladder.tcl runs it on a stand-in), and tt and ss_cold were started again with that deck. The results, from the runs' logs:
@@ -391,7 +395,7 @@ The plan's second rescue tap was tried against the stall level first as hand edi
 - stages 6 and 5: both races asked at 0.632 V, and 0.630 and 0.620 V asked in the falling race as before;
 - stages 4 and 3: both races asked at 0.632, 0.630 and 0.620 V, and 0.780 and 0.700 V asked as before.
 
-Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so the layout takes stages 4 and 3. The CI ladder now also judges 0.632 V at ss_cold, a stall level of the fine ladder (tools/ladder.tcl, stall_levels). The stall levels of a corner run first, in a deck of their own (stall.sp in the run folder); where one asks in neither race, the CI ladder stops there and runs neither its main levels nor its band points, and the overshoot levels still run. They count among the band points in alias_band_points, as they did when they ran with them. On the comparator as built (commit cd20d5c) the fine ladder ran at ss_cold from 0.780 to 0.580 V (LADDER_BOTTOM=0.58, 2026-12-23): no level failed; every judged level asked in at least one race, the rising race did not ask at 0.628 to 0.618 V, and 0.748 V, 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. 0.748 V came out beyond because the operating point left pout_r1 at 0.29 V before the first edge, although in a separate run stage 32 arrived about 0.25 us after the first edge; the ladder has no state for such a level (a listed miss in tests/test_ladder.tcl). Then the fine ladder ran whole on the comparator as built (``LADDER_STOP=0 LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim signoff/sc2to1.toml ladder --corner C --samples 0``, the command of ``make ladder-fine`` for one corner, in clean clones of commit be7262d, one corner to a shared core, 2026-12-24; 65, 73 and 43 minutes at tt, ss_cold and ff_hot). No level failed, and no level from 0.81 to 0.90 V asked, at any corner:
+Stages 6 and 5 would put their pins over those of the rescue tap at stage 7, so the layout takes stages 4 and 3. The CI ladder now also judges 0.632 V at ss_cold, a stall level of the fine ladder (tools/ladder.tcl, stall_levels). The stall levels of a corner run first, in decks of their own (stall_1.sp and stall_2.sp in the run folder); where one asks in neither race, the CI ladder stops there and runs neither its main levels nor its band points, and the overshoot levels still run. They count among the band points in alias_band_points, as they did when they ran with them. On the comparator as built (commit cd20d5c) the fine ladder ran at ss_cold from 0.780 to 0.580 V (LADDER_BOTTOM=0.58, 2026-12-23): no level failed; every judged level asked in at least one race, the rising race did not ask at 0.628 to 0.618 V, and 0.748 V, 0.640 to 0.636 V and 0.616 to 0.580 V were beyond. 0.748 V came out beyond because the operating point left pout_r1 at 0.29 V before the first edge, although in a separate run stage 32 arrived about 0.25 us after the first edge; the ladder has no state for such a level (a listed miss in tests/test_ladder.tcl). Then the fine ladder ran whole on the comparator as built (``LADDER_STOP=0 LADDER_STEP=0.002 LADDER_BOTTOM=0.4 signoff sim signoff/sc2to1.toml ladder --corner C --samples 0``, the command of ``make ladder-fine`` for one corner, in clean clones of commit be7262d, one corner to a shared core, 2026-12-24; 65, 73 and 43 minutes at tt, ss_cold and ff_hot). No level failed, and no level from 0.81 to 0.90 V asked, at any corner:
 
 - tt: 171 levels asked in both races; 0.484 to 0.474 V were beyond; 0.426 V was static and asked, and the 13 levels below it are inferred. The level 0.506 V that was beyond on commit e75631f arrived and asked.
 - ff_hot: 139 levels asked in both races; 0.502 to 0.492 V were beyond; 0.490 V was static and asked, and 45 levels are inferred.
@@ -420,7 +424,7 @@ The faults are patches in tests/faults/, applied by signoff's faults check to a 
 - ring_gap cuts the pair's guard ring; ``make check-rings`` fails on it. Caught.
 - rescue_cut disconnects the rescue flag from the decision logic in layout and netlist: the NAND gates of VOP1 and VOP2 take their own request twice. The ladder then found no request at 0.700 V at ss_cold and 0.540 V at tt, where it stopped. Caught. (Run of 4a93461, before the second taps: 0.700 and 0.660 V at ss_cold, 0.540 V at tt; 0.68 V at ss_cold still asked, between the alias bands of that layout.)
 - rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. In the run of cd20d5c bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race, so it was not caught: the pins of the second taps load the lines, and the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off. The fine ladder on the faulted copy then found 0.644 V at ss_cold, where neither race asks without the second taps and both ask with them (Rescue and alias ladder above); the CI ladder now judges that level. In the CI run of commit f6c39ce (clean clone, 2026-12-25) signoff's faults check caught rescue2_cut: bench ladder on the faulted copy found no request at 0.644 V at ss_cold (alias_levels 1 at ss_cold, 0 at tt and ff_hot), so spec:comp_alias went from pass to fail, and the faults check passed 5 of 5.
-- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold failed (run of cd20d5c). The entry was aimed at that row until the CI run on record for commit aad83a1 did not end within its 7200 s: aimed at row 4, the fault re-runs the 30 comp samples one after another (about 86 minutes in the clean-clone run of commit 8d0b402). A mis-sized stage is a systematic offset, so the entry now names comp_offset_corners, the nominal VOP1 threshold at every corner within 12 mV. Bench decide at tt on a copy with the patch, run by hand (``signoff sim signoff/sc2to1.toml decide --corner tt``, 2026-12-26, stopped after its VOP1 search) bracketed the rising threshold between 15.61 and 16.11 mV and the falling one between 5.0 and 5.5 mV, so vop1_threshold_mv is about 15.9 mV at tt, over the 12 mV of the row. In the CI run of commit 0682cd4 (clean clone, 2026-12-26) signoff's faults check caught it by comp_offset_corners: 15.86, 5.28 and 28.70 mV at tt, ss_cold and ff_hot. CI no longer shows row 4 catching the fault; the run of cd20d5c above did.
+- stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold failed (run of cd20d5c). The entry was aimed at that row until the CI run on record for commit aad83a1 did not end within its 7200 s: aimed at row 4, the fault re-runs the 30 comp samples one after another (about 86 minutes in the clean-clone run of commit 8d0b402). A mis-sized stage is a systematic offset, so the entry now names comp_offset_corners, the nominal VOP1 threshold at every corner within 12 mV. Bench decide at tt on a copy with the patch, run by hand (``signoff sim signoff/sc2to1.toml decide --corner tt``, 2026-12-26, stopped after its VOP1 search) bracketed the rising threshold between 15.61 and 16.11 mV and the falling one between 5.0 and 5.5 mV, so vop1_threshold_mv is about 15.9 mV at tt, over the 12 mV of the row. In the CI run of commit 0682cd4 (clean clone, 2026-12-26) signoff's faults check caught it by comp_offset_corners: 15.86, 5.28 and 28.70 mV at tt, ss_cold and ff_hot. CI no longer shows row 4 catching the fault; the run of cd20d5c above did. Read from bench decide, the row cost the fault the whole of decide at three corners, one after another: about 18, 21 and 17 minutes at tt, ss_cold and ff_hot in the CI run of commit 6dc85f7, the longest fault. The row now reads the nominal run of bench comp (Figures above). ``signoff sim signoff/sc2to1.toml comp --corner tt,ss_cold,ff_hot --samples 0`` on a clean clone of 6dc85f7 with the patch applied (2026-12-26) gave threshold_mv 15.86, 5.74 and 28.70 mV at tt, ss_cold and ff_hot (rising 15.86, 5.74 and 28.70 mV, falling 5.25, -0.13 and 7.25 mV), in 11, 7 and 13 searched levels and 4.1 minutes for the three corners side by side, so the row fails at tt and ff_hot.
 - The ladder faults now meet the stall levels first. On a copy of the working tree of this change with tests/faults/rescue2_cut.patch applied, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` (2026-12-26) judged 0.644 V first: stage 32 arrived at 3.11 us and neither race asked, so the ladder skipped 0.632 V, its 40 main levels and the band points, ran the three overshoot levels, and printed alias_levels = 1. In the CI run of commit 0682cd4 the faults check caught rescue2_cut so at ss_cold (0 at tt and ff_hot), and rescue_cut at 0.540 V at tt, where its main ladder stopped, and at 0.644 V at ss_cold, in the stall deck; rescue_cut asked at every level at ff_hot.
 
 Checks of the figures

@@ -54,7 +54,7 @@ Findings
      - A 30-sample Monte Carlo of the two lines gave a sigma of 2.9 to 3.5 mV. One output-line stage at twice its width moved the threshold by only 2 to 4 mV, so row 4 still passed, and a narrower stage cannot be drawn.
      - medium
      - The planted fault changes one output-line stage away from the tap and the ends to 8x width or L = 1.4 um, a shift of 21 to 28 mV.
-     - The fault entry stage_missized: caught by comp_threshold in the run of commit cd20d5c (abs(mean) + 3 sigma 30.9 mV against 19.2 mV without it). In CI it is now aimed at comp_offset_corners, which a hand run of decide at tt on the faulted copy puts at about 15.9 mV against 12 (doc/comparator.rst, Planted faults).
+     - The fault entry stage_missized: caught by comp_threshold in the run of commit cd20d5c (abs(mean) + 3 sigma 30.9 mV against 19.2 mV without it). In CI it is aimed at comp_offset_corners, which bench comp without mismatch on the faulted copy puts at 15.86 mV at tt and 28.70 mV at ff_hot against 12 (doc/comparator.rst, Planted faults).
    * - R9
      - A stacked lvt pfet pair leaks 166 nA/um at 0.8 V, ff and 125 C. Sixteen off stacks of 0.84 um leak about 2.2 uA for each line. That load eats into row 6 and, with VREF left out, most of the 2 points allowed between the efficiency figures.
      - medium

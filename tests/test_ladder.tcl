@@ -225,6 +225,102 @@ harness::case "levels that ask all run, each after the plots of the one before a
     }
 }
 
+# DECKS AT ONCE
+harness::case "levels are dealt in turn, each deck in the order given" {
+    set hands [ladder::deal {0.780 0.760 0.740 0.720 0.700} 3]
+    harness::assert {$hands eq {{0.780 0.720} {0.760 0.700} 0.740}} "$hands"
+    set hands [ladder::deal {0.700 0.720 0.740} 2]
+    harness::assert {$hands eq {{0.700 0.740} 0.720}} "$hands"
+}
+harness::case "fewer levels than decks leave no deck empty" {
+    harness::assert {[ladder::deal {0.644 0.632} 3] eq {0.644 0.632}} "[ladder::deal {0.644 0.632} 3]"
+    harness::assert {[ladder::deal {} 3] eq {}} "[ladder::deal {} 3]"
+}
+harness::case "a garbled or zero number of decks fails" {
+    harness::assert {[catch {ladder::deal {0.780} 0}]} "zero decks passed"
+    harness::assert {[catch {ladder::deal {0.780} two}]} "a garbled count passed"
+    harness::assert {[catch {ladder::deal {0.780} 1.5}]} "a fractional count passed"
+}
+
+# Starts the stand-in of tests/cases with the given ask in count decks.
+proc ladder_tests::start_stub {name ask levels stop count {netlist {}}} {
+    set folder [harness::folder $name]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".param vdd=1.8 ask=$ask low=0.8"
+    close $channel
+    if {$netlist eq {}} {
+        set netlist [file join $harness::root tests cases ladder_stub.spice]
+    }
+    return [ladder::start $folder $name $header $netlist $levels 1.8 $stop 1 $count]
+}
+harness::case "two runs of several decks end together, each level read from its deck" {
+    set runs [list [ladder_tests::start_stub ladder_decks_main 1 {0.780 0.760 0.740 0.720 0.700} 1 3] \
+        [ladder_tests::start_stub ladder_decks_over 1 {0.810 0.850} 0 1]]
+    harness::assert {[llength [dict get [lindex $runs 0] decks]] == 3} "[llength [dict get [lindex $runs 0] decks]] decks"
+    set ended [ladder::finish $runs]
+    set main [dict get $ended ladder_decks_main]
+    harness::assert {[dict keys [dict get $main levels]] eq {0.780 0.760 0.740 0.720 0.700}} "[dict keys [dict get $main levels]]"
+    harness::assert {abs([dict get $main reference] - 50e-9) < 5e-9} "reference [dict get $main reference]"
+    dict for {level result} [dict get $main levels] {
+        lassign $result arrival - rise
+        harness::assert {$arrival >= 50e-9 && $arrival < 60e-9 && $rise > 1.7} "$level V: $result"
+    }
+    harness::assert {[dict keys [dict get [dict get $ended ladder_decks_over] levels]] eq {0.810 0.850}} "[dict get $ended ladder_decks_over]"
+}
+harness::case "a failing level stops only its own deck" {
+    set ended [ladder::finish [list [ladder_tests::start_stub ladder_decks_fail 0 {0.780 0.760 0.740 0.720} 1 2]]]
+    set results [dict get [dict get $ended ladder_decks_fail] levels]
+    harness::assert {[lindex [dict get $results 0.780] 2] < 0.9 && [lindex [dict get $results 0.760] 2] < 0.9} "$results"
+    harness::assert {[dict get $results 0.740] eq "skipped" && [dict get $results 0.720] eq "skipped"} "$results"
+    harness::assert {[dict get [ladder::judge $results 1.8] failed] eq {0.780 0.760}} "[ladder::judge $results 1.8]"
+}
+harness::case "a deck whose netlist is missing fails the ladder after every deck ended" {
+    set runs [list [ladder_tests::start_stub ladder_decks_missing 1 {0.780 0.760} 1 2 /nonexistent/ladder_stub.spice] \
+        [ladder_tests::start_stub ladder_decks_beside 1 {0.810} 0 1]]
+    harness::assert {[catch {ladder::finish $runs} message]} "a missing netlist passed"
+    harness::assert {[string match "*ladder_decks_missing_1*" $message]} $message
+}
+
+# Runs tools/ladder.tcl as signoff runs it, at the given corner, on the
+# stand-in with the given ask, and returns its figures as a dict.
+proc ladder_tests::run_main {name ask corner} {
+    set folder [harness::folder $name]
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".param vdd=1.8 ask=$ask low=0.8"
+    close $channel
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CORNER $corner \
+        SIGNOFF_NETLIST [file join $harness::root tests cases ladder_stub.spice]]
+    set status [catch {exec timeout 300 tclsh [file join $harness::root tools ladder.tcl] 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        error "ladder.tcl failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+harness::case "the whole ladder at ss_cold runs its stall, main, overshoot and band decks and prints every figure" {
+    set figures [ladder_tests::run_main ladder_main_asks 1 ss_cold]
+    foreach {key value} {alias_levels 0 alias_judged 42 alias_static 0 alias_beyond 0 alias_inferred 0 alias_skipped 0 alias_band_points 2 overshoot_requests 3} {
+        harness::assert {[dict exists $figures $key] && [dict get $figures $key] == $value} "$key: $figures"
+    }
+    harness::assert {abs([dict get $figures ladder_reference_ns] - 50) < 5} "reference: $figures"
+}
+harness::case "a whole ladder whose stall levels fail at ss_cold skips its main levels" {
+    set figures [ladder_tests::run_main ladder_main_fails 0 ss_cold]
+    foreach {key value} {alias_levels 2 alias_judged 2 alias_skipped 40 overshoot_requests 0} {
+        harness::assert {[dict exists $figures $key] && [dict get $figures $key] == $value} "$key: $figures"
+    }
+}
+
 # STALL LEVELS
 harness::case "a stall level of the fine ladder joins the CI ladder at its corner" {
     harness::assert {[ladder::stall_points ss_cold {0.640 0.620}] eq "0.6440 0.6320"} "[ladder::stall_points ss_cold {0.640 0.620}]"

@@ -22,6 +22,14 @@ namespace eval ladder {
     # levels, and stops there if one asks in neither race.
     variable stall_levels {ss_cold {0.644 0.632}}
 
+    # The stall levels, the main levels and the band points are each dealt
+    # into this many decks, which run at once, one ngspice thread each; the
+    # one overshoot deck runs beside the main decks. Level i goes to deck
+    # i mod 3, so every deck holds fast high levels and slow low ones. Deck
+    # 1 holds the top level and times the reference race. A deck finds its
+    # own first static level, from which it infers the rest of its levels.
+    variable decks 3
+
     # The CI ladder stops at its first failing level; the fine ladder,
     # which is there to find every stall band, sets LADDER_STOP=0.
     variable stop_at_failure 1
@@ -80,8 +88,8 @@ proc ladder::find_limit {} {
 # so that a ladder of many levels does not hold every waveform; the flags
 # set by let outlive destroy.
 # With stop set, the first level where neither race asked for charge ends
-# the ladder: the row already fails, and every later level prints
-# "skipped" instead of costing a run.
+# the deck: the row already fails, and every later level of the deck
+# prints "skipped" instead of costing a run.
 proc ladder::deck {header netlist levels supply {stop 1}} {
     variable period
     variable first_edge
@@ -332,27 +340,98 @@ proc ladder::skipped_all {levels} {
 
 # RUN
 
-proc ladder::simulate {folder name header netlist levels supply stop {need_reference 1}} {
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel [deck $header $netlist $levels $supply $stop]
-    close $channel
-    set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ladder: ngspice failed on $name ($message), see $log"
+# Deals the levels in turn into at most count decks, none of them empty,
+# each in the order given.
+proc ladder::deal {levels count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "ladder: the number of decks must be a whole number from 1 up, got '$count'"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b} $line] && ![regexp -nocase {measure} $line]} {
-            error "ladder: ngspice reported '$line' on $name, see $log"
+    set hands {}
+    set used [expr {min($count, [llength $levels])}]
+    for {set first 0} {$first < $used} {incr first} {
+        set hand {}
+        for {set index $first} {$index < [llength $levels]} {incr index $count} {
+            lappend hand [lindex $levels $index]
+        }
+        lappend hands $hand
+    }
+    return $hands
+}
+
+# Writes the decks of one run (NAME_1.sp, NAME_2.sp, ...), count of them
+# at most, and starts ngspice on each in the background. Returns what
+# finish needs.
+proc ladder::start {folder name header netlist levels supply stop need_reference count} {
+    set started {}
+    set index 0
+    foreach hand [deal $levels $count] {
+        incr index
+        set deck [file join $folder ${name}_$index.sp]
+        set channel [open $deck w]
+        puts $channel [deck $header $netlist $hand $supply $stop]
+        close $channel
+        set log [file join $folder ${name}_$index.log]
+        # the pipe is ngspice's input, which a batch run never reads; output
+        # goes to the log
+        set pipe [open |[list ngspice -b $deck >& $log] w]
+        lappend started [dict create name $name index $index log $log levels $hand pipe $pipe \
+            need_reference [expr {$index == 1 && $need_reference}]]
+    }
+    return [dict create name $name levels $levels decks $started]
+}
+
+# Waits for every deck of the given runs, then reads them. Returns a dict of
+# run name to {reference levels}, the levels in the order that the run gave,
+# the reference from deck 1. A deck that failed, or a log with an error,
+# fails the ladder, once every deck has ended.
+proc ladder::finish {runs} {
+    set errors {}
+    foreach run $runs {
+        foreach started [dict get $run decks] {
+            if {[catch {close [dict get $started pipe]} message]} {
+                lappend errors "ladder: ngspice failed on [dict get $started name]_[dict get $started index] ($message), see [dict get $started log]"
+            }
         }
     }
-    return [parse $text $levels $need_reference]
+    if {[llength $errors] > 0} {
+        error [join $errors \n]
+    }
+    set results [dict create]
+    foreach run $runs {
+        set found [dict create]
+        set reference {}
+        foreach started [dict get $run decks] {
+            set log [dict get $started log]
+            set channel [open $log]
+            set text [read $channel]
+            close $channel
+            foreach line [split $text \n] {
+                if {[regexp {^\s*(Error|ERROR|Fatal)\b} $line] && ![regexp -nocase {measure} $line]} {
+                    error "ladder: ngspice reported '$line' on [dict get $started name]_[dict get $started index], see $log"
+                }
+            }
+            set parsed [parse $text [dict get $started levels] [dict get $started need_reference]]
+            if {[dict get $started index] == 1} {
+                set reference [dict get $parsed reference]
+            }
+            set found [dict merge $found [dict get $parsed levels]]
+        }
+        set ordered [dict create]
+        foreach level [dict get $run levels] {
+            dict set ordered $level [dict get $found $level]
+        }
+        dict set results [dict get $run name] [dict create reference $reference levels $ordered]
+    }
+    return $results
+}
+
+proc ladder::simulate {folder name header netlist levels supply stop need_reference} {
+    variable decks
+    return [dict get [finish [list [start $folder $name $header $netlist $levels $supply $stop $need_reference $decks]]] $name]
 }
 
 proc ladder::main {} {
+    variable decks
     variable overshoot
     variable hold_limit
     variable stop_at_failure
@@ -370,7 +449,7 @@ proc ladder::main {} {
     set netlist $::env(SIGNOFF_NETLIST)
 
     # STALL LEVELS
-    # The stall levels of the corner run first, in a deck of their own: a
+    # The stall levels of the corner run first, in decks of their own: a
     # fault that stalls the comparator fails there, and a stopping ladder
     # then runs neither its main levels nor its band points.
     set stall_levels [stall_points $::env(SIGNOFF_CORNER) [levels]]
@@ -384,13 +463,20 @@ proc ladder::main {} {
 
     # MAIN LADDER AND OVERSHOOT LEVELS
     # Above VREF no request is the right answer, so the overshoot levels
-    # never stop early.
-    if {[main_runs $stall_results $supply $stop_at_failure]} {
-        set main [simulate $folder ladder $header $netlist [levels] $supply $stop_at_failure]
+    # never stop early. Their one deck runs beside the decks of the main
+    # ladder.
+    set runs [list [start $folder overshoot $header $netlist $overshoot $supply 0 0 1]]
+    set main_ran [main_runs $stall_results $supply $stop_at_failure]
+    if {$main_ran} {
+        lappend runs [start $folder ladder $header $netlist [levels] $supply $stop_at_failure 1 $decks]
+    }
+    set ended [finish $runs]
+    set above [dict get $ended overshoot]
+    if {$main_ran} {
+        set main [dict get $ended ladder]
     } else {
         set main [dict create reference $stall_reference levels [skipped_all [levels]]]
     }
-    set above [simulate $folder overshoot $header $netlist $overshoot $supply 0 0]
     set reference [dict get $main reference]
 
     # BAND POINTS
