@@ -425,7 +425,7 @@ The faults are patches in tests/faults/, applied by signoff's faults check to a 
 - rescue_cut disconnects the rescue flag from the decision logic in layout and netlist: the NAND gates of VOP1 and VOP2 take their own request twice. The ladder then found no request at 0.700 V at ss_cold and 0.540 V at tt, where it stopped. Caught. (Run of 4a93461, before the second taps: 0.700 and 0.660 V at ss_cold, 0.540 V at tt; 0.68 V at ss_cold still asked, between the alias bands of that layout.)
 - rescue2_cut cuts only the second rescue taps from the flag: the NAND gate of the flag takes the first rescue twice. In the run of cd20d5c bench ladder still asked at every level it judged (23, 15 and 15 at tt, ss_cold and ff_hot), 0.632 V at ss_cold in the falling race, so it was not caught: the pins of the second taps load the lines, and the stall level of the comparator without them does not carry over to the comparator with them and its taps cut off. The fine ladder on the faulted copy then found 0.644 V at ss_cold, where neither race asks without the second taps and both ask with them (Rescue and alias ladder above); the CI ladder now judges that level. In the CI run of commit f6c39ce (clean clone, 2026-12-25) signoff's faults check caught rescue2_cut: bench ladder on the faulted copy found no request at 0.644 V at ss_cold (alias_levels 1 at ss_cold, 0 at tt and ff_hot), so spec:comp_alias went from pass to fail, and the faults check passed 5 of 5.
 - stage_missized gives stage 12 of the output line a pfet 1.4 um long. Over the 30 samples the threshold moved to mean +16.2 mV, sigma 4.9 mV, abs(mean) + 3 sigma 30.9 mV, against 19.2 mV without the fault, so spec:comp_threshold failed (run of cd20d5c). The entry was aimed at that row until the CI run on record for commit aad83a1 did not end within its 7200 s: aimed at row 4, the fault re-runs the 30 comp samples one after another (about 86 minutes in the clean-clone run of commit 8d0b402). A mis-sized stage is a systematic offset, so the entry now names comp_offset_corners, the nominal VOP1 threshold at every corner within 12 mV. Bench decide at tt on a copy with the patch, run by hand (``signoff sim signoff/sc2to1.toml decide --corner tt``, 2026-12-26, stopped after its VOP1 search) bracketed the rising threshold between 15.61 and 16.11 mV and the falling one between 5.0 and 5.5 mV, so vop1_threshold_mv is about 15.9 mV at tt, over the 12 mV of the row. In the CI run of commit 0682cd4 (clean clone, 2026-12-26) signoff's faults check caught it by comp_offset_corners: 15.86, 5.28 and 28.70 mV at tt, ss_cold and ff_hot. CI no longer shows row 4 catching the fault; the run of cd20d5c above did. Read from bench decide, the row cost the fault the whole of decide at three corners, one after another: about 18, 21 and 17 minutes at tt, ss_cold and ff_hot in the CI run of commit 6dc85f7, the longest fault. The row now reads the nominal run of bench comp (Figures above). ``signoff sim signoff/sc2to1.toml comp --corner tt,ss_cold,ff_hot --samples 0`` on a clean clone of 6dc85f7 with the patch applied (2026-12-26) gave threshold_mv 15.86, 5.74 and 28.70 mV at tt, ss_cold and ff_hot (rising 15.86, 5.74 and 28.70 mV, falling 5.25, -0.13 and 7.25 mV), in 11, 7 and 13 searched levels and 4.1 minutes for the three corners side by side, so the row fails at tt and ff_hot.
-- The ladder faults now meet the stall levels first. On a copy of the working tree of this change with tests/faults/rescue2_cut.patch applied, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` (2026-12-26) judged 0.644 V first: stage 32 arrived at 3.11 us and neither race asked, so the ladder skipped 0.632 V, its 40 main levels and the band points, ran the three overshoot levels, and printed alias_levels = 1. In the CI run of commit 0682cd4 the faults check caught rescue2_cut so at ss_cold (0 at tt and ff_hot), and rescue_cut at 0.540 V at tt, where its main ladder stopped, and at 0.644 V at ss_cold, in the stall deck; rescue_cut asked at every level at ff_hot.
+- The ladder faults now meet the stall levels first. On a copy of the working tree of this change with tests/faults/rescue2_cut.patch applied, ``signoff sim signoff/sc2to1.toml ladder --corner ss_cold --samples 0`` (2026-12-26) judged 0.644 V first: stage 32 arrived at 3.11 us and neither race asked, so the ladder skipped 0.632 V, its 40 main levels and the band points, ran the three overshoot levels, and printed alias_levels = 1. In the CI run of commit 0682cd4 the faults check caught rescue2_cut so at ss_cold (0 at tt and ff_hot), and rescue_cut at 0.540 V at tt, where its main ladder stopped, and at 0.644 V at ss_cold, in the stall deck; rescue_cut asked at every level at ff_hot. The CI run of commit fb0eab3, with the ladder in three decks and comp_offset_corners read from bench comp (clean clone, 2026-12-26), caught all five faults in 1480 s: stage_missized at 15.86 and 28.70 mV at tt and ff_hot (5.74 mV at ss_cold), rescue_cut at 0.540 V at tt and 0.644 V at ss_cold, and rescue2_cut at 0.644 V at ss_cold.
 
 Checks of the figures
 ---------------------
@@ -469,7 +469,7 @@ With the second rescue taps, ``.ci/run`` on a clean clone of commit be7262d (sta
 
 The run of commit cd20d5c (five cores, 2026-12-23, with other hand runs on the machine, some on the same cores) took, as the sum of each bench run's time from its deck to its last file: comp 31.9 min, decide 20.0 min, ladder 34.3 min and dline 1.2 min, with spec 1305 s of wall time. The comparator with the second rescue taps has two more arbiters, two more shifters and four more pins to simulate, and the sharing of cores inflates these figures; they were not measured alone.
 
-The comp bench is five or more times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops it at its first failing level, so rescue_cut costs a fraction of a ladder.
+The comp bench is five or more times the 4 CPU-minutes asked. A run of the search takes about 7 s, nearly all of it in device evaluation at the edges of the two races (723 time points, 29 % of them rejected), so the length simulated matters little: a race gap of 70 ns in place of 150 ns saved 8 %. What was cut: the races are 150 ns apart instead of 290 ns, and the search starts from a secant on the pin arrivals. What was tried and not kept, on sample 2: reltol 1e-3 took 21 s in place of 66 s but moved the thresholds by up to 5.5 mV; device bypass took 49 s and moved them by 1.1 mV; the gear method moved the rising threshold by 2 mV and ran slower. The ladder at reltol 1e-3 answered "no request" at 0.74 V at ss_cold, where the default asks, so it stays at the project's reltol of 1e-4 with device bypass. A planted fault that fails the ladder now stops each of its decks at its first failing level, so rescue_cut costs a fraction of a ladder.
 
 Not run
 -------

@@ -70,7 +70,7 @@ The budget does not close, and no row or window is eased to make it. What can be
 Converter parts in CI
 ---------------------
 
-The steps of the run of befb87a, in wall time on eight shared cores: setup 1 s, gds 2 s, tests 70 s (357 passed, one listed miss), rings 1 s, and signoff 3303 s, of it drc 202 s, lvs 55 s, pex 55 s, spec 1584 s and faults 1719 s. Within spec, the converter's bench seq ran its three corners side by side in 3.7 to 4.5 minutes each and bench startup in 16.5 to 17.5 minutes each, from deck to log, while the comparator benches comp, decide and ladder ran beside them. In the runs of earlier states named above, spec took 2131 and 2317 s, faults 2178 and 1781 s, and startup 22.8 to 25.8 minutes a corner. The run of f6c39ce: setup 0 s, gds 3 s, tests 117 s (377 passed, one listed miss), rings 1 s, and signoff 3008 s, of it drc 178 s, lvs 65 s, pex 65 s, spec 1391 s and faults 1617 s; seq took 2.9 to 3.2 minutes a corner and startup 15.1 to 15.8 minutes a corner, from deck to log. Of the faults, stage_missized then re-ran the 30-sample comp bench at tt (bench decide at three corners since commit 0682cd4, CI time below), and rescue_cut and rescue2_cut re-run the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.
+The steps of the run of befb87a, in wall time on eight shared cores: setup 1 s, gds 2 s, tests 70 s (357 passed, one listed miss), rings 1 s, and signoff 3303 s, of it drc 202 s, lvs 55 s, pex 55 s, spec 1584 s and faults 1719 s. Within spec, the converter's bench seq ran its three corners side by side in 3.7 to 4.5 minutes each and bench startup in 16.5 to 17.5 minutes each, from deck to log, while the comparator benches comp, decide and ladder ran beside them. In the runs of earlier states named above, spec took 2131 and 2317 s, faults 2178 and 1781 s, and startup 22.8 to 25.8 minutes a corner. The run of f6c39ce: setup 0 s, gds 3 s, tests 117 s (377 passed, one listed miss), rings 1 s, and signoff 3008 s, of it drc 178 s, lvs 65 s, pex 65 s, spec 1391 s and faults 1617 s; seq took 2.9 to 3.2 minutes a corner and startup 15.1 to 15.8 minutes a corner, from deck to log. Of the faults, stage_missized then re-ran the 30-sample comp bench at tt (bench decide at three corners in commits 0682cd4 and 6dc85f7, and bench comp without mismatch at three corners since commit fb0eab3; CI time below), and rescue_cut and rescue2_cut re-run the ladder at three corners. Most of the CI time goes to the comparator's benches and faults and to the converter's start-up bench; the row monocap:ci:budget in signoff/pending stands until CI fits in 60 minutes on two cores.
 
 CI time
 -------
@@ -83,11 +83,20 @@ CI stops a run at 7200 s. The CI run on record for commit aad83a1 did not end wi
 
 Commit 0682cd4 and the one after it change four things. No row or limit changes, and the five faults stay:
 
-- stage_missized names comp_offset_corners, the nominal VOP1 threshold at every corner, which bench decide gives at three corners (doc/comparator.rst, Planted faults).
+- stage_missized names comp_offset_corners, the nominal VOP1 threshold at every corner, which bench decide gave at three corners in these two commits (doc/comparator.rst, Planted faults).
 - The ladder runs the stall levels of a corner first and stops there when one asks in neither race, so rescue2_cut at ss_cold costs one level and the three overshoot levels. By hand on the faulted copy at ss_cold that took about 6 minutes, with three other one-thread runs beside it.
 - Bench startup runs with KLU. Hand runs on clean clones of aad83a1 with the bench edited (``signoff sim signoff/sc2to1.toml startup``, 2026-12-26, three to five one-thread runs on the machine): at tt 20.1 minutes from deck to log with KLU, where the bench as it was had not ended after 28 minutes, when it was stopped; at ss_cold and ff_hot 18.0 and 17.1 minutes with KLU, beside the CI run of 0682cd4. Against the CI run of 8d0b402, without KLU, the VOUT figures (peak_v, forced_end_v, final_v) stayed within 10 uV, the STROBE times within 0.5 ns and every count the same at each corner. KLU with a largest step of 20 ns took 12.7 minutes, and commit 0682cd4 ran the bench so; it changed the figures at ss_cold (Benches of the converter above), so the step went back to 1 ns after that CI run.
 - The converter's rows come first among the rows of signoff/sc2to1.toml. signoff starts the runs of the rows in their order, those of the locked file first, so bench startup starts right after the 30 comp samples of row 4 instead of last.
 
 .ci/run on a clean clone of commit 0682cd4 (this machine, HOME empty, /usr/bin/time -v, 2026-12-26) ended green, SIGNOFF OPEN, in 90.5 minutes and 397.9 CPU minutes (23,723 s user and 152 s system), with two one-thread hand runs of bench startup beside it for 18 of its minutes: setup 1 s, gds 6 s, tests 182 s (383 passed, one listed miss), rings 0 s and signoff 5239 s. Within signoff, pex and lvs took 198 s and drc 428 s beside spec, spec 2795 s and faults 2442 s. Bench startup took 15 to 17 minutes a corner, from deck to log, and the ladder at ss_cold, started after it, was the last run of spec. Of the faults, rescue2_cut took about 41 minutes (ss_cold 5, tt 25, ff_hot 11) and stage_missized about 40 (decide at ss_cold 15 minutes, tt 9, ff_hot 16), one corner after another. That run had the 20 ns largest step in bench startup; the commit after it runs the bench with KLU alone.
+
+.ci/run on a clean clone of commit 6dc85f7 (this machine, HOME empty, /usr/bin/time -v, 2026-12-26) failed: signoff ended SIGNOFF FAIL because two faults did not end within the 60 minutes that signoff gives a fault, and the whole run took 132.2 minutes and 517 CPU minutes (30,832 s user and 193 s system). Its steps: setup 2 s, gds 8 s, tests 250 s (383 passed, one listed miss), rings 1 s and signoff 7673 s; within signoff, pex and lvs 221 s and drc 495 s beside spec, spec 4057 s and faults 3614 s. For its first 75 minutes nothing else ran on the machine; from then on hand runs of the next commit's ladder and comp benches and its tests ran beside the faults check. Within spec, bench startup took 24 to 25 minutes a corner and the ladder 42, 56 and 23 minutes at tt, ss_cold and ff_hot; at ss_cold, where it was the last run of spec, its stall deck took 5 minutes, its main levels 32, its overshoot deck 5 and its band points 14, one after another. In the faults check stage_missized ran decide for 18.3 minutes at tt, 21.4 at ss_cold and had not ended at ff_hot, and rescue2_cut ran the ladder for 7.3 minutes at ss_cold, where it caught 0.644 V, 36.2 at tt and had not ended at ff_hot; rescue_cut ended in 44 minutes. Its spec table held the same lines as that of the run of befb87a (doc/sc2to1_spec_table.md), in another order.
+
+Commit fb0eab3 changes two more things. No row, limit or fault changes:
+
+- Row comp_offset_corners reads threshold_mv of bench comp, run once without mismatch at each corner, the same search of VOP1 as the first one of bench decide. The two benches agreed to the 0.5 mV bracket at each corner on a clean clone of 6dc85f7, and comp on the faulted copy gave 15.86 and 28.70 mV at tt and ff_hot, in 4.1 minutes for the three corners side by side (doc/comparator.rst, Figures and Planted faults). stage_missized now runs three searches of VOP1 in place of three whole runs of decide.
+- The ladder deals its stall levels, its main levels and its band points each into three decks that run at once, one ngspice thread each, with the overshoot deck beside the main decks. A hand run at tt and ss_cold gave every level's line to the printed digit of the CI run of 6dc85f7, in 14.1 and 19.6 minutes where that CI run took 42 and 56 (doc/comparator.rst, Rescue and alias ladder).
+
+.ci/run on a clean clone of commit fb0eab3 (this machine, HOME empty, /usr/bin/time -v, 2026-12-26, nothing else running but short status reads) ended green, SIGNOFF OPEN, in 78.0 minutes and 481.7 CPU minutes (28,720 s user and 182 s system): setup 2 s, gds 8 s, tests 285 s (391 passed, one listed miss), rings 1 s and signoff 4382 s. Within signoff, pex and lvs took 249 s and drc 609 s beside spec, spec 2900 s and faults 1480 s. Its spec table held the same lines as that of the run of 6dc85f7, and the ladder's lines matched that run at every corner to the printed digit but for two more static levels a corner (doc/comparator.rst, Rescue and alias ladder). The ladder took about 21, 26 and 14 minutes at tt, ss_cold and ff_hot, from its command to its figures; the last runs of spec were decide at ff_hot and bench seq. Of the faults, stage_missized took about 11 minutes, rescue_cut 22 and rescue2_cut 25 (ss_cold 7, tt 12, ff_hot 7 minutes). The run took 84 more CPU minutes than that of 0682cd4: the two extra static levels of each ladder corner, the three runs of comp without mismatch, and more processes than cores while the ladder's decks ran beside the other benches; the CPU time of each part was not measured apart.
 
 The eight cores of this machine do not give eight times one run. Copies of one comp deck (tt_sample_1 of the run of 8d0b402, seven searched levels), started together with nothing else running (2026-12-26), took 72.5 s alone, 73.6 and 74.3 s two at a time, 103.6 to 106.3 s four at a time and 301.0 to 306.4 s eight at a time. In the run of 8d0b402 the 30 comp samples, eight at a time, took 100 to 183 s each from deck to log, so the crowding changes from hour to hour, and that of the CI host is not known. signoff keeps its default of one run for each core.

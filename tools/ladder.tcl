@@ -30,8 +30,8 @@ namespace eval ladder {
     # own first static level, from which it infers the rest of its levels.
     variable decks 3
 
-    # The CI ladder stops at its first failing level; the fine ladder,
-    # which is there to find every stall band, sets LADDER_STOP=0.
+    # Each deck of the CI ladder stops at its first failing level; the fine
+    # ladder, which is there to find every stall band, sets LADDER_STOP=0.
     variable stop_at_failure 1
 
     # The fine ladder outside CI sets another step and bottom.
@@ -522,7 +522,7 @@ proc ladder::main {} {
         puts "# no request at $level V"
     }
     if {[dict get $ladder skipped] > 0} {
-        puts "# the ladder stopped at its first failing level: [dict get $ladder skipped] levels and the band points were not run"
+        puts "# each deck stopped at its first failing level: [dict get $ladder skipped] levels and the band points were not run"
     }
 }
 
