@@ -190,15 +190,22 @@ harness::case "the deck measures the rescue pin only where it fell" {
     harness::assert {[harness::count {rescue none} $text] == 1} "no none branch"
 }
 
+# Writes the header that the stand-in of tests/cases reads: its ask, and
+# the level of pout_r1 before the first edge.
+proc ladder_tests::header {folder ask low} {
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".param vdd=1.8 ask=$ask low=$low"
+    close $channel
+    return $header
+}
+
 # Runs the deck on the stand-in of tests/cases with the given ask, and
 # returns what ngspice printed. A level stops at the first time point past
 # the pin's fall, within a few ns of it.
 proc ladder_tests::run_stub {name ask levels stop {low 0.8}} {
     set folder [harness::folder $name]
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel ".param vdd=1.8 ask=$ask low=$low"
-    close $channel
+    set header [ladder_tests::header $folder $ask $low]
     set deck [file join $folder ladder.sp]
     set channel [open $deck w]
     puts $channel [ladder::deck $header [file join $harness::root tests cases ladder_stub.spice] $levels 1.8 $stop]
@@ -245,10 +252,7 @@ harness::case "a garbled or zero number of decks fails" {
 # Starts the stand-in of tests/cases with the given ask in count decks.
 proc ladder_tests::start_stub {name ask levels stop count {netlist {}}} {
     set folder [harness::folder $name]
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel ".param vdd=1.8 ask=$ask low=0.8"
-    close $channel
+    set header [ladder_tests::header $folder $ask 0.8]
     if {$netlist eq {}} {
         set netlist [file join $harness::root tests cases ladder_stub.spice]
     }
@@ -286,10 +290,7 @@ harness::case "a deck whose netlist is missing fails the ladder after every deck
 # stand-in with the given ask, and returns its figures as a dict.
 proc ladder_tests::run_main {name ask corner} {
     set folder [harness::folder $name]
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel ".param vdd=1.8 ask=$ask low=0.8"
-    close $channel
+    set header [ladder_tests::header $folder $ask 0.8]
     set saved [array get ::env]
     array set ::env [list SIGNOFF_HEADER $header SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_CORNER $corner \
         SIGNOFF_NETLIST [file join $harness::root tests cases ladder_stub.spice]]
